@@ -1,0 +1,11 @@
+* supply: the channel's frequency at 200 nA with VDD at 1.14, 1.20, 1.26 and 1.32 V
+* (row supply_dc; figures by lumen.post supply).
+.include $ROOT/benches/channel.sp
+.control
+compose iphs values 200e-9 200e-9 200e-9 200e-9
+compose vdds values 1.14 1.20 1.26 1.32
+compose temps values -300 -300 -300 -300
+compose ripd values -1 -1 -1 -1
+.endc
+.include $ROOT/benches/points.ctl
+.end

@@ -1,0 +1,11 @@
+* transfer_low: as transfer, with the range extended down to 5 nA: 8 log-spaced
+* currents, 5 nA to 2 uA (stretch row inl_5na; figures by lumen.post transfer_low).
+.include $ROOT/benches/channel.sp
+.control
+compose iphs values 5e-9 11.77e-9 27.70e-9 65.18e-9 153.4e-9 361.1e-9 849.8e-9 2e-6
+compose vdds values 0 0 0 0 0 0 0 0
+compose temps values -300 -300 -300 -300 -300 -300 -300 -300
+compose ripd values -1 -1 -1 -1 -1 -1 -1 -1
+.endc
+.include $ROOT/benches/points.ctl
+.end
