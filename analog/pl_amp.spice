@@ -81,7 +81,7 @@ XMK2 KC K VSS VSS sg13_lv_nmos w=4u l=10u ng=4       ; mirror output, 4 fingers:
 XCK GC NC KC VSS sg13_lv_nmos w=6u l=1u ng=1         ; its cascode, so I(M4) does not follow V(GC)
 XMP2 GC PB VA VA sg13_lv_pmos w=8u l=40u ng=1        ; Ib pull-up on GC
 XMC IOUT GC H H sg13_lv_pmos w=80u l=0.5u ng=16      ; output cascode, 5 um fingers (wide fingers raise |Vt| ~0.25 V)
-XC2 GC VSS cap_cmim w=18u l=18u                      ; ~0.5 pF dominant pole of the cascode loop
+XC2 GC VSS cap_cmim w=26u l=26u                      ; ~1.0 pF dominant pole of the cascode loop: crossover ~0.5 x K's pole (MK1 at Ib/4), 60 deg
 
 * ---- over-range clamp (R5) ----
 XMS W GP VA VA sg13_lv_pmos w=1u l=5u ng=1           ; ~1:11 replica of M2 (narrow: measured ratio 0.08..0.11)

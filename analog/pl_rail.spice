@@ -1,6 +1,6 @@
 * pl_rail: local rails of the pace-lumen channel (architecture rev. 2, findings R4, R7).
 *
-* VL = VREF (0.75 V) for the ring, VA ~ 0.95 V for the photocurrent amplifier, and
+* VL = VREF (0.75 V) for the ring, VA ~ 1.0 V for the photocurrent amplifier, and
 * NB, the gate of a diode-connected NMOS (w=1u l=4u) carrying IB_REF ~ 50 nA.
 *
 * NB: a stack of eight long narrow NMOS with their gates on VREF (gate only, no DC
@@ -20,7 +20,7 @@
 *   load or line error left by the follower loop. The OTA is slow against the
 *   follower loop and sees VL through the follower's own wide bandwidth.
 * VA: a second folded follower: M1A (source on VA) has its gate at VGA = VL - Vgs(MF),
-*   so VA = VL - Vgs(NMOS) + Vsg(PMOS) ~ 0.95 V; the NMOS and PMOS threshold shifts
+*   so VA = VL - Vgs(NMOS) + Vsg(PMOS) ~ 1.0 V; the NMOS and PMOS threshold shifts
 *   over the corners largely cancel. Accuracy is uncritical; CGA holds GA to VDD.
 *
 * Every PMOS gate node whose source sits on VDD is a diode or a VDD-referenced
@@ -69,7 +69,7 @@ XCVG VG1 VSS cap_cmim w=37u l=37u                      $ 2 pF integrator, ground
 XMF  VL  VL   VGA VSS sg13_lv_nmos w=1u l=4u ng=1      $ level shift from VL down by one NMOS Vgs
 XMFS VGA NB   VSS VSS sg13_lv_nmos w=1u l=4u ng=1      $ its ~50 nA sink
 XMPA VA  GA   VDD VDD sg13_lv_pmos w=100u l=4u ng=10   $ pass, wide for a small vdsat at ~0.2 V drop
-XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=4u l=1u ng=1      $ follower, ~1 uA
+XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=1u l=1u ng=1      $ follower, ~1 uA; narrow: its Vsg lifts VA to ~1.0 V (pl_amp margins)
 XMNA1 NA1 NA1 VSS VSS sg13_lv_nmos w=10u l=2u ng=2     $ diode of I1A
 XMNA2 PA1 NA1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1      $ 1/10
 XMPA1 PA1 PA1 VDD VDD sg13_lv_pmos w=2u l=2u ng=1      $ VDD-referenced diode

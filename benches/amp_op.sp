@@ -1,8 +1,9 @@
 amp_op: pl_amp operating points (review R2, R3, R5)
 * What it does
-* - pl_amp on an ideal VA (1.0 V; also 0.95 and 1.05 V), NB from the diode-connected
-*   sg13_lv_nmos w=1u l=4u fed by an ideal 50 nA from VA (as in pl_rail), the
-*   photodiode model on IPD (2 pF) and IOUT into a diode-connected sg13_lv_nmos
+* - pl_amp on VA and NB from pl_rail, fed from the corner's supply {vdd} and the bench
+*   reference {vref} through 20 kOhm, as in the channel (VL loaded with 10 uA, the
+*   ring's mid-range draw); VA also moved by -50 mV and +50 mV through a series source;
+*   the photodiode model on IPD (2 pF) and IOUT into a diode-connected sg13_lv_nmos
 *   w=2u l=0.5u (the ring's input diode).
 * - DC operating points (.op) at Iph = 20 nA .. 2 uA (7 log-spaced points), at the
 *   overload currents 4, 10, 100 uA, with IOUT into ideal 0.2 V / 0.6 V sources,
@@ -21,15 +22,19 @@ amp_op: pl_amp operating points (review R2, R3, R5)
 *   compl_lo_mv, compl_hi_mv  V(IOUT) range where IOUT stays within 0.1 % of its value at
 *                      0.4 V (Iph = 2 uA, 10 mV steps from 0 to 0.8 V)
 *   iva_ua_20n, iva_ua_2u  current drawn from VA
-*   sat_min_mv_<I>_va095 / _va105  as sat_min at VA = 0.95 V / 1.05 V
-*   ratio_2u20n_va095 / _va105  IOUT(2u)/IOUT(20n) at that VA over its value at 1.0 V, minus 1, in %
+*   sat_min_mv_<I>_vam50 / _vap50  as sat_min with VA moved by -50 mV / +50 mV
+*   ratio_2u20n_vam50 / _vap50  IOUT(2u)/IOUT(20n) with VA moved over its value at the rail's VA, minus 1, in %
 
 .include $ROOT/benches/photodiode.sp
-.param iphv=20n vav=1.0
+.param iphv=20n vash=0
 
-VA va 0 {vav}
-IREF va nb 50n
-XNB nb nb 0 0 sg13_lv_nmos w=1u l=4u ng=1
+Vdd vdd 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 20k
+XRAIL vdd 0 vref vl var nb pl_rail
+ILVL vl 0 10u
+* VA: the rail's VA plus vash (0, -50 mV, +50 mV); its current is the amplifier's draw
+VA va var {vash}
 XPD ipd pl_pd iph={iphv} cj=2p
 XDUT va 0 ipd nb iout pl_amp
 VM iout iod 0
@@ -232,9 +237,9 @@ let himv = hi*1000
 echo "compl_lo_mv = $&lomv"
 echo "compl_hi_mv = $&himv"
 
-* ---------- VA = 0.95 V and 1.05 V ----------
-foreach vaq 0.95 1.05
-  alterparam vav = $vaq
+* ---------- VA moved by -50 mV and +50 mV ----------
+foreach vaq -0.05 0.05
+  alterparam vash = $vaq
   foreach cur 20n 2u
     alterparam iphv = $cur
     reset
@@ -261,29 +266,29 @@ foreach vaq 0.95 1.05
       end
     end
     let sminmv = smin*1000
-    if $vaq = 0.95
+    if $vaq < 0
       if $cur = 20n
-        echo "sat_min_mv_20n_va095 = $&sminmv"
+        echo "sat_min_mv_20n_vam50 = $&sminmv"
       else
-        echo "sat_min_mv_2u_va095 = $&sminmv"
+        echo "sat_min_mv_2u_vam50 = $&sminmv"
       end
     else
       if $cur = 20n
-        echo "sat_min_mv_20n_va105 = $&sminmv"
+        echo "sat_min_mv_20n_vap50 = $&sminmv"
       else
-        echo "sat_min_mv_2u_va105 = $&sminmv"
+        echo "sat_min_mv_2u_vap50 = $&sminmv"
       end
     end
-    echo "least margin at VA = $vaq V, Iph = $cur: device $sname"
+    echo "least margin at VA shifted by $vaq V, Iph = $cur: device $sname"
   end
   let dr = 100*((i2u/i20)/base - 1)
-  if $vaq = 0.95
-    echo "ratio_2u20n_va095 = $&dr"
+  if $vaq < 0
+    echo "ratio_2u20n_vam50 = $&dr"
   else
-    echo "ratio_2u20n_va105 = $&dr"
+    echo "ratio_2u20n_vap50 = $&dr"
   end
 end
-alterparam vav = 1.0
+alterparam vash = 0
 
 if $fail = 1
   echo "ERROR: amp_op failed"

@@ -1,14 +1,23 @@
 * channel fixture, included by the channel benches: pl_channel fed from the corner's
 * supply {vdd} (with a ripple source in series, off unless a bench sets it) and from the
 * bench reference {vref} through its 20 kOhm source impedance; the photodiode model
-* on IPD. The ring is kicked by holding one stage's node at VSS for the operating point.
+* on IPD. The ring is kicked by a short current pulse out of stage 1's node (Ikick).
 .include $ROOT/benches/photodiode.sp
 .include $ROOT/analog/pl_channel.spice
 Vdd vdd vdd_rip DC {vdd}
-Vrip vdd_rip 0 DC 0
+Vrip vdd_rip 0 DC 0 PULSE(0 0 0 1n 1n 249n 500n)
 Vref vref_src 0 DC {vref}
 Rref vref_src vref 20k
 Xpd ipd pl_pd iph=200n cj=2p
 Xdut vdd 0 vref ipd fout pl_channel
-.ic v(xdut.KICK)=0
+* kick: 20 uA drawn from stage 1's node for 100 ns at the start (~0.45 V on its 4.4 pF), so
+* the ring never rests at its balanced operating point; lumen skips the first edges
+Ikick xdut.xring.n1 0 DC 0 PULSE(0 20u 1n 1n 1n 100n 1)
+* the operating point starts near the working one: the rails, the amplifier's bias and the
+* ring's bias loops (values of a converged operating point at tt); the op can otherwise settle
+* on the rails' dead state (VL ~ 0.4 V, IPD pulled below VSS)
+.nodeset v(xdut.vl)=0.749 v(xdut.va)=0.994 v(xdut.nb)=0.202 v(ipd)=0.785
++ v(xdut.xrail.g)=0.62 v(xdut.xrail.vg1)=0.31 v(xdut.xrail.vga)=0.48 v(xdut.xrail.ga)=0.75
++ v(xdut.xamp.gp)=0.51 v(xdut.xamp.vg1)=0.52 v(xdut.xamp.nc)=0.338 v(xdut.xamp.pb)=0.597
++ v(xdut.iin)=0.56 v(xdut.xring.d)=0.25 v(xdut.xring.pd)=0.4 v(xdut.xring.vcn)=0.34 v(xdut.xring.vcp)=0.21
 .save v(fout) v(ipd) i(vdd) i(vref) v(vdd) v(vref_src)

@@ -4,6 +4,7 @@
 * move with current). IOUT is the current through pl_channel's sense source between
 * the amplifier and the ring.
 .include $ROOT/benches/channel.sp
+.save i(v.xdut.viout)
 .control
 alter @i.xpd.iph[dc] = 1e-6
 op

@@ -4,10 +4,12 @@
 * range and the counter's phase check sees no aliasing (figures by lumen.post overload).
 .include $ROOT/benches/channel.sp
 .control
+let nper = 6
 compose iphs values 2e-6 4e-6 10e-6 100e-6
 compose vdds values 0 0 0 0
-compose temps values -300 -300 -300 -300
-compose ripd values -1 -1 -1 -1
+compose tempk values 0 0 0 0
+compose rips values 0 0 0 0
+compose ripd values 0 0 0 0
 echo "clk_min_hz = 8e6"
 .endc
 .include $ROOT/benches/points.ctl

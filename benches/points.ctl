@@ -1,52 +1,82 @@
 * points.ctl: the point loop shared by the channel benches (included after a .control
 * block that composes, one entry a point: iphs (A), vdds (V, 0 keeps the corner's),
-* temps (C, -300 keeps the corner's) and ripd (ripple start delay in s, -1 for none)).
+* tempk (kelvin, 0 keeps the corner's), rips (1: ripple on) and ripd (ripple start
+* delay in s). No entry is negative: compose reads '-1 -1' as a subtraction.) The bench
+* also sets nper, the number of whole periods to average.
 * Each point runs one transient from the kicked operating point, long enough for the
-* edges lumen.post needs (3 to settle, 10 to average) at 0.7 x the nominal
-* 0.5 MHz/uA (1.5 MHz above 3 uA, the amplifier's clamp), with the step at most
-* 1/400 of a nominal period. It writes pt<k>.dat and prints the point's settings.
+* edges lumen.post needs at 0.75 x the nominal 0.5 MHz/uA (1.5 MHz above 3 uA, the
+* amplifier's clamp): 3 edges to settle, or more where the rails take longer, then nper
+* periods to average, and one edge more. The rails settle for 10 time constants of VL's
+* slowest loop (crossover 50 kHz at light load: 3.2 us), printed as tsettle_<k>;
+* lumen.post skips every edge before it. The print step is 1/400 of a nominal period and
+* the internal step at most 1/1600 (with longer steps the channel's transients stopped on
+* "timestep too small": docs/failures/channel-timestep-too-small.md). The point prints
+* how far it got (tend_<k> against tstop_<k>); lumen.post fails a point that stopped
+* early. The point writes pt<k>.dat and prints its settings.
 .control
 set wr_singlescale
 set wr_vecnames
 let k = 0
 while k < length(iphs)
+  * bookkeeping vectors live in the const plot, which every tran plot sees
+  setplot const
   let iph = iphs[k]
-  alter @i.xpd.iph[dc] = iph
-  if vdds[k] > 0
-    let vset = vdds[k]
-    alter @vdd[dc] = vset
-  end
-  if temps[k] > -300
-    let tset = temps[k]
-    option temp = $&tset
-  end
-  if ripd[k] >= 0
-    let rd = ripd[k]
-    alter @vrip[pulse] = [ -0.03 0.03 $&rd 1e-9 1e-9 249e-9 500e-9 ]
-  else
-    alter @vrip[pulse] = [ 0 0 0 1e-9 1e-9 249e-9 500e-9 ]
-  end
   let fnom = iph * 5e11
   if iph > 3e-6
     let fnom = 1.5e6
   end
   let tstep = 1 / (fnom * 400)
-  let tstop = 16 / (0.7 * fnom)
-  tran $&tstep $&tstop
+  let tmax = 1 / (fnom * 1600)
+  let tsettle = 10 * 3.2e-6
+  let tstop = (nper + 4) / (0.75 * fnom)
+  if tsettle + (nper + 1) / (0.75 * fnom) > tstop
+    let tstop = tsettle + (nper + 1) / (0.75 * fnom)
+  end
+  * each point starts from the netlist as read (reset), then sets its photocurrent,
+  * supply, temperature and ripple
+  reset
+  alter @i.xpd.iph[dc] = iph
+  if vdds[k] > 0
+    let vset = vdds[k]
+    alter @vdd[dc] = vset
+  end
+  if tempk[k] > 0
+    let tset = tempk[k] - 273.15
+    option temp = $&tset
+  end
+  if rips[k] > 0
+    let rd = ripd[k]
+    alter @vrip[pulse] = [ -0.03 0.03 $&rd 1e-9 1e-9 249e-9 500e-9 ]
+  end
+  tran $&tstep $&tstop 0 $&tmax
+  set lastplot = $curplot
+  set tendstr = 0
+  if length(time) > 1
+    let tlast = time[length(time) - 1]
+    set tendstr = "$&tlast"
+  end
+  setplot const
+  let tend = $tendstr
+  setplot $lastplot
   wrdata pt{$&k}.dat v(fout) v(ipd) i(vdd) i(vref)
   let vdd0 = v(vdd)[0]
   let vref0 = v(vref_src)[0]
   echo "iph_$&k = $&iph"
+  echo "tsettle_$&k = $&tsettle"
+  echo "periods_$&k = $&nper"
+  echo "tstop_$&k = $&tstop"
+  echo "tend_$&k = $&tend"
   echo "vdd_$&k = $&vdd0"
   echo "vref_$&k = $&vref0"
-  if temps[k] > -300
+  if tempk[k] > 0
     echo "temp_$&k = $&tset"
   end
-  if ripd[k] >= 0
+  if rips[k] > 0
     echo "ripple_$&k = 1"
   else
     echo "ripple_$&k = 0"
   end
+  setplot const
   let k = k + 1
 end
 .endc

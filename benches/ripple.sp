@@ -5,10 +5,12 @@
 * over the same whole number of ripple periods (row supply_ripple).
 .include $ROOT/benches/channel.sp
 .control
+let nper = 10
 compose iphs values 200e-9 200e-9 200e-9 200e-9 200e-9
 compose vdds values 0 0 0 0 0
-compose temps values -300 -300 -300 -300 -300
-compose ripd values -1 0 125e-9 250e-9 375e-9
+compose tempk values 0 0 0 0 0
+compose rips values 0 1 1 1 1
+compose ripd values 0 0 125e-9 250e-9 375e-9
 .endc
 .include $ROOT/benches/points.ctl
 .end

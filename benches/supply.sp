@@ -2,10 +2,12 @@
 * (row supply_dc; figures by lumen.post supply).
 .include $ROOT/benches/channel.sp
 .control
+let nper = 6
 compose iphs values 200e-9 200e-9 200e-9 200e-9
 compose vdds values 1.14 1.20 1.26 1.32
-compose temps values -300 -300 -300 -300
-compose ripd values -1 -1 -1 -1
+compose tempk values 0 0 0 0
+compose rips values 0 0 0 0
+compose ripd values 0 0 0 0
 .endc
 .include $ROOT/benches/points.ctl
 .end

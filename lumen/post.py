@@ -3,12 +3,14 @@
 Run by the sign-off tool after each run of a deck (`post = "python3 -m lumen.post BENCH"`),
 in the project's root, with SIGNOFF_DIR naming the run folder. A deck writes, for each
 point k, `pt<k>.dat` (ngspice wrdata with wr_singlescale and wr_vecnames: time, then
-the vectors named in COLUMNS) and prints `iph_<k> = ...` and the point's own settings
-(`vdd_<k>`, `temp_<k>`, `ripple_<k>`) in its log. Each bench's figures are printed as
+the vectors named in COLUMNS) and prints `iph_<k> = ...`, the time its loops need to
+settle (`tsettle_<k>`) and the point's own settings (`vdd_<k>`, `temp_<k>`,
+`ripple_<k>`) in its log. Each bench's figures are printed as
 `name = number`; anything that cannot be measured raises MeasureError and the run fails.
 
 Every average is over whole periods, by count: `settle` edges are skipped after the
-kick, then `periods` periods are averaged (the deck runs long enough for both and the
+kick, and every edge before the point's tsettle, then the point's `periods_<k>` periods
+are averaged (the deck runs long enough for both and the
 count is checked here).
 """
 import argparse
@@ -26,7 +28,6 @@ from .spice import one_figure, parse_figures, read_wrdata
 
 COLUMNS = ["fout", "ipd", "ivdd", "ivref"]
 SETTLE = 3      # edges skipped after the kick
-PERIODS = 10    # periods averaged
 RIPPLE_HZ = 2e6
 
 
@@ -57,14 +58,21 @@ def _points(figs):
 class Point:
     """One transient of the channel: its frequency, photodiode node and supply power."""
 
-    def __init__(self, run_dir, figs, k, settle=SETTLE, periods=PERIODS, span=None):
+    def __init__(self, run_dir, figs, k, settle=SETTLE, span=None):
         self.k = k
         self.iph = one_figure(figs, f"iph_{k}")
+        tend, tstop = one_figure(figs, f"tend_{k}"), one_figure(figs, f"tstop_{k}")
+        if not tend >= 0.999 * tstop:
+            raise MeasureError(f"point {k}: the transient stopped at {tend:g} s of {tstop:g} s")
+        periods = int(one_figure(figs, f"periods_{k}"))
+        self.periods = periods
         self.vdd = one_figure(figs, f"vdd_{k}")
         self.vref = one_figure(figs, f"vref_{k}")
         d = read_wrdata(run_dir / f"pt{k}.dat", COLUMNS)
         t, fout = d["time"], d["fout"]
+        self.tsettle = one_figure(figs, f"tsettle_{k}")
         self.edges = rising_edges(t, fout, 0.3 * self.vdd, 0.7 * self.vdd)
+        settle = max(settle, int(np.count_nonzero(self.edges < self.tsettle)))
         self.f, t0, t1 = frequency(self.edges, settle, periods)
         if span is not None:
             # mean frequency over a fixed span (a whole number of ripple periods)
@@ -115,8 +123,8 @@ def supply(run_dir):
 
 def ripple(run_dir):
     """Point 0 without ripple, points 1.. with ripple at their start phases. Each mean
-    is taken over the least whole number of ripple periods that holds PERIODS ring
-    periods of point 0, and at least ten."""
+    is taken over the least whole number of ripple periods that holds point 0's
+    averaged number of ring periods (periods_0), and at least ten."""
     figs = _log_figures(run_dir)
     ks = _points(figs)
     if len(ks) < 5:
@@ -124,7 +132,7 @@ def ripple(run_dir):
     if one_figure(figs, "ripple_0") != 0 or any(one_figure(figs, f"ripple_{k}") == 0 for k in ks[1:]):
         raise MeasureError("point 0 must be without ripple and the others with it")
     ref = Point(run_dir, figs, 0)
-    n_rip = max(10, math.ceil(PERIODS / ref.f * RIPPLE_HZ))
+    n_rip = max(10, math.ceil(ref.periods / ref.f * RIPPLE_HZ))
     span = n_rip / RIPPLE_HZ
     base = Point(run_dir, figs, 0, span=span)
     worst = 0.0

@@ -180,7 +180,7 @@ def test_transfer_post_end_to_end(tmp_path, monkeypatch, capsys):
     log = []
     for k, i in enumerate(CURRENTS):
         _write_point(tmp_path, k, 5e11 * i)
-        log += [f"iph_{k} = {i}", f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
+        log += [f"iph_{k} = {i}", f"tsettle_{k} = 0", f"tend_{k} = 1", f"tstop_{k} = 1", f"periods_{k} = 10", f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
     (tmp_path / "run.log").write_text("\n".join(log) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["transfer"]) == 0
@@ -194,7 +194,7 @@ def test_transfer_post_fails_on_dead_point(tmp_path, monkeypatch, capsys):
     log = []
     for k, i in enumerate(CURRENTS):
         _write_point(tmp_path, k, 5e11 * i, cycles=16 if k != 2 else 2)
-        log += [f"iph_{k} = {i}", f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
+        log += [f"iph_{k} = {i}", f"tsettle_{k} = 0", f"tend_{k} = 1", f"tstop_{k} = 1", f"periods_{k} = 10", f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
     (tmp_path / "run.log").write_text("\n".join(log) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["transfer"]) == 1
@@ -206,3 +206,45 @@ def test_transfer_post_fails_on_dead_point(tmp_path, monkeypatch, capsys):
 def test_post_without_run_dir(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["supply"]) == 1
+
+
+def test_post_skips_edges_before_tsettle(tmp_path, monkeypatch, capsys):
+    # a point whose loops settle late: 16 edges, 6 of them before tsettle, 17 needed
+    f = 1e5
+    _write_point(tmp_path, 0, f, cycles=16)
+    for k, i in enumerate(CURRENTS[1:], start=1):
+        _write_point(tmp_path, k, 5e11 * i)
+    log = [f"iph_0 = {CURRENTS[0]}", f"tsettle_0 = {6 / f}", "tend_0 = 1", "tstop_0 = 1", "periods_0 = 10", "vdd_0 = 1.2", "vref_0 = 0.75"]
+    for k, i in enumerate(CURRENTS[1:], start=1):
+        log += [f"iph_{k} = {i}", f"tsettle_{k} = 0", f"tend_{k} = 1", f"tstop_{k} = 1", f"periods_{k} = 10", f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["transfer"]) == 1
+    assert "too few edges" in capsys.readouterr().err
+
+
+def test_post_fails_without_tsettle(tmp_path, monkeypatch, capsys):
+    log = []
+    for k, i in enumerate(CURRENTS):
+        _write_point(tmp_path, k, 5e11 * i)
+        log += [f"iph_{k} = {i}", f"tend_{k} = 1", f"tstop_{k} = 1", f"periods_{k} = 10",
+                f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["transfer"]) == 1
+    assert "tsettle_0" in capsys.readouterr().err
+
+
+def test_post_fails_on_a_stopped_transient(tmp_path, monkeypatch, capsys):
+    log = []
+    for k, i in enumerate(CURRENTS):
+        _write_point(tmp_path, k, 5e11 * i)
+        tend = 0.4 if k == 3 else 1
+        log += [f"iph_{k} = {i}", f"tsettle_{k} = 0", f"tend_{k} = {tend}", f"tstop_{k} = 1",
+                f"periods_{k} = 10", f"vdd_{k} = 1.2", f"vref_{k} = 0.75"]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["transfer"]) == 1
+    captured = capsys.readouterr()
+    assert "point 3: the transient stopped" in captured.err
+    assert "inl_pct" not in captured.out
