@@ -76,12 +76,12 @@ XCH5 H NC HB5 VSS sg13_lv_nmos w=6u l=1u ng=1        ; its cascode
 
 * ---- regulated cascode holding H at V(X) ----
 XM4 K VG1 H H sg13_lv_pmos w=3u l=2u ng=1            ; one finger of M1 at 0.25 Ib (M1's density): H = X
-XMK1 K K VSS VSS sg13_lv_nmos w=1u l=10u ng=1        ; mirror diode for M4's current (1 finger), long for Vgs > Vdsat + 50 mV
-XMK2 KC K VSS VSS sg13_lv_nmos w=4u l=10u ng=4       ; mirror output, 4 fingers: I(M4) = Ib / 4
+XMK1 K K VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1      ; mirror diode for M4's current (one unit), narrow and long so its Vgs clears its vdsat (ff_hot still 5 mV short)
+XMK2 KC K VSS VSS sg13_lv_nmos w=1.2u l=20u ng=4    ; mirror output, four units of XMK1: I(M4) = Ib / 4
 XCK GC NC KC VSS sg13_lv_nmos w=6u l=1u ng=1         ; its cascode, so I(M4) does not follow V(GC)
 XMP2 GC PB VA VA sg13_lv_pmos w=8u l=40u ng=1        ; Ib pull-up on GC
 XMC IOUT GC H H sg13_lv_pmos w=80u l=0.5u ng=16      ; output cascode, 5 um fingers (wide fingers raise |Vt| ~0.25 V)
-XC2 GC VSS cap_cmim w=26u l=26u                      ; ~1.0 pF dominant pole of the cascode loop: crossover ~0.5 x K's pole (MK1 at Ib/4), 60 deg
+XC2 GC VSS cap_cmim w=34u l=34u                      ; ~1.7 pF dominant pole of the cascode loop: crossover ~0.5 x K's pole (MK1 at Ib/4), 60 deg
 
 * ---- over-range clamp (R5) ----
 XMS W GP VA VA sg13_lv_pmos w=1u l=5u ng=1           ; ~1:11 replica of M2 (narrow: measured ratio 0.08..0.11)
