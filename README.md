@@ -47,7 +47,27 @@ f = IIN / (3 C VL) with IIN = 5 Iph, C = 4.38 pF a stage, VL = 0.75 V:
 
 ## Results
 
-RESULTS_TABLE
+What the first cut gives now. "tt run" figures come from `signoff sim
+signoff/pace_lumen.toml BENCH --corner tt` on the committed circuits (the figure
+names the bench); the whole sign-off run (`make corners`, in CI) judges every corner,
+and everything it finds unmet stands on `signoff/pending` with its best figure.
+The review's findings R1..R8 and their figures are in `docs/review.md`.
+
+| row (specification or project) | limit | figure | run | status |
+|---|---|---|---|---|
+| inl, 20 nA..2 uA, every corner | <= 2 % | not yet measured at every corner | transfer, whole run | pending: ring bow at ss_cold/ff_hot, channel transients that stop |
+| channel_tt (inl at tt) | <= 2 % | 1.6 % over five of seven points, before the ring's bow was compensated | transfer, tt run | pending: one transfer point stopped on "timestep too small" |
+| pd_node | <= 50 mV | 4.3..6.1 mV (amplifier on the rail, ideal load) | amp_op at ss_cold, tt, ff_hot | pending on the channel bench |
+| power at 2 uA, tt | <= 60 uW | 46.9 uW | dev channel point at 2 uA, tt (build/dev/t_chan) | pending on the transfer bench |
+| supply_dc | <= 1 % | VL line regulation 0.01..0.12 mV | rail at ss_cold, tt, ff_hot | pending on the channel bench |
+| supply_ripple | <= 1 % | VL ripple 0.2..1.2 mV p-p, mean shift < 0.004 mV | rail at ss_cold, tt, ff_hot | pending on the channel bench |
+| gain_spread (40 seeds, tt) | <= 1.5 % | gain 4.997 at 1 uA (no mismatch) | gain, tt, --samples 0 | judged in the whole run |
+| model | <= 3 % | not built | - | pending (model issue) |
+| ring_flat (R1) | <= 0.4 % | 0.367 % | ring, tt run | met at tt; 3.4..3.5 % at ss_cold, ff_hot |
+| amp_ratio_flat (R2) | <= 0.3 % | 0.145 % | amp_op, tt run | met at tt, ss_cold, ff_hot |
+| amp_sat (R3) | >= 50 mV | 78.4 mV (20 nA), 72.9 mV (2 uA) | amp_op, tt run | -4.9 mV at ff_hot |
+| rail load / line regulation (R4, R8) | <= 2 mV | 0.105 / 0.044 mV | rail, tt run | met at tt, ss_cold, ff_hot |
+| pl_counter bench | 0 failures | 432 checks, 0 failures | make counter | met |
 
 ## Two commands for a new machine
 
