@@ -93,11 +93,17 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def transfer(run_dir):
+def _all_points(run_dir, need, what):
+    """Every point the deck announced, measured; at least `need` of them."""
     figs = _log_figures(run_dir)
     pts = [Point(run_dir, figs, k) for k in _points(figs)]
-    if len(pts) < 7:
-        raise MeasureError(f"{len(pts)} points: the transfer needs at least 7")
+    if len(pts) < need:
+        raise MeasureError(f"{len(pts)} points: {what} needs {need}")
+    return pts
+
+
+def transfer(run_dir):
+    pts = _all_points(run_dir, 7, "the transfer")
     cur = np.array([p.iph for p in pts])
     freq = np.array([p.f for p in pts])
     for p, r in zip(pts, residuals_pct(cur, freq)):
@@ -111,10 +117,7 @@ def transfer(run_dir):
 
 
 def supply(run_dir):
-    figs = _log_figures(run_dir)
-    pts = [Point(run_dir, figs, k) for k in _points(figs)]
-    if len(pts) < 4:
-        raise MeasureError(f"{len(pts)} points: the supply sweep needs 4")
+    pts = _all_points(run_dir, 4, "the supply sweep")
     f = np.array([p.f for p in pts])
     for p in pts:
         _print(f"f_{p.k}", p.f)
@@ -147,14 +150,15 @@ def ripple(run_dir):
 
 def drift(run_dir):
     figs = _log_figures(run_dir)
-    pts = [Point(run_dir, figs, k) for k in _points(figs)]
-    temps = [one_figure(figs, f"temp_{p.k}") for p in pts]
-    if 27 not in temps or len(pts) < 5:
-        raise MeasureError("drift needs five temperatures including 27 C")
+    pts = _all_points(run_dir, 5, "drift")
+    temps = np.array([one_figure(figs, f"temp_{p.k}") for p in pts])
+    at27 = np.flatnonzero(np.abs(temps - 27.0) < 0.01)
+    if len(at27) != 1:
+        raise MeasureError("drift needs five temperatures including 27 C once")
     f = np.array([p.f for p in pts])
-    for p, t in zip(pts, temps):
+    for p in pts:
         _print(f"f_{p.k}", p.f)
-    f27 = f[temps.index(27)]
+    f27 = f[at27[0]]
     _print("drift_pct", (f.max() - f.min()) / f27 * 100.0)
 
 
@@ -162,7 +166,7 @@ def overload(run_dir):
     """Point 0 at full scale (2 uA), then the over-range points. The reading stays
     over-range (above full scale) and below a quarter of the slowest counter clock."""
     figs = _log_figures(run_dir)
-    pts = [Point(run_dir, figs, k) for k in _points(figs)]
+    pts = _all_points(run_dir, 2, "the overload bench")
     clk_min = one_figure(figs, "clk_min_hz")
     full = pts[0]
     for p in pts:

@@ -32,3 +32,7 @@ What stands now: the internal step is limited to 1/1600 of the nominal ring peri
 through (181 s for 493 us), as did the transfer points that had stopped. Open: the
 cause, and a limit that costs less; it is on the pending list while any channel run
 stops.
+
+Cost: with that limit `make typ` (1.97 ms of the channel with pl_counter
+co-simulated at 8 MHz) did not finish inside signoff's 30 minutes a run; with a 50 ns
+limit it stopped at 2.48 ms of 2.95 ms. The typ row and `make typ` wait on the cause.
