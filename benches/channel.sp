@@ -5,7 +5,9 @@
 .include $ROOT/benches/photodiode.sp
 .include $ROOT/analog/pl_channel.spice
 Vdd vdd vdd_rip DC {vdd}
-Vrip vdd_rip 0 DC 0 PULSE(0 0 0 1n 1n 249n 500n)
+* ripple: DC 0 unless a point turns it on (points.ctl alters it to a PULSE); a source
+* with no waveform sets no breakpoints, which would restart the step every 250 ns
+Vrip vdd_rip 0 DC 0
 Vref vref_src 0 DC {vref}
 Rref vref_src vref 20k
 Xpd ipd pl_pd iph=200n cj=2p

@@ -6,11 +6,13 @@
 * Each point runs one transient from the kicked operating point, long enough for the
 * edges lumen.post needs at 0.75 x the nominal 0.5 MHz/uA (1.5 MHz above 3 uA, the
 * amplifier's clamp): 3 edges to settle, or more where the rails take longer, then nper
-* periods to average, and one edge more. The rails settle for 10 time constants of VL's
-* slowest loop (crossover 50 kHz at light load: 3.2 us), printed as tsettle_<k>;
-* lumen.post skips every edge before it. The print step is 1/400 of a nominal period and
-* the internal step at most 1/1600 (with longer steps the channel's transients stopped on
-* "timestep too small": docs/failures/channel-timestep-too-small.md). The point prints
+* periods to average, and one edge more. The rails settle for 5 time constants of VL's
+* slowest loop (crossover 50 kHz at light load: 3.2 us; VL moves less than 0.1 mV when
+* the ring starts, so less than 1 uV is left), printed as tsettle_<k>; lumen.post skips
+* every edge before it. The print step is 1/400 of a nominal period and
+* the internal step at most 1/1600 of it and at most 10 ns: a longer step can jump a
+* stage's detector and inverters from one state to the other, and a Newton iteration that
+* fails there never recovers (docs/failures/channel-timestep-too-small.md). The point prints
 * how far it got (tend_<k> against tstop_<k>); lumen.post fails a point that stopped
 * early. The point writes pt<k>.dat and prints its settings.
 .control
@@ -27,7 +29,10 @@ while k < length(iphs)
   end
   let tstep = 1 / (fnom * 400)
   let tmax = 1 / (fnom * 1600)
-  let tsettle = 10 * 3.2e-6
+  if tmax > 10e-9
+    let tmax = 10e-9
+  end
+  let tsettle = 5 * 3.2e-6
   let tstop = (nper + 4) / (0.75 * fnom)
   if tsettle + (nper + 1) / (0.75 * fnom) > tstop
     let tstop = tsettle + (nper + 1) / (0.75 * fnom)

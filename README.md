@@ -29,7 +29,7 @@ corner; corners, polish, layout, the Verilog-A model and the datasheet come next
   +------------+---------------+                      |
                | IOUT = 5 * Iph                        |
   +------------+------------ pl_ring -----------------+-----+
-  | IIN held at 3/4 VL by a regulated sink; cascoded N and P |
+  | IIN held at VL/2 by a regulated sink; cascoded N and P   |
   | starvers at Is each; 3 stages x [starved inverter,       |
   | 4.38 pF MIM, diff-pair detector vs VL/2 (tail 0.1 Is)]   |
   +------------+---------------------------------------------+
@@ -47,27 +47,42 @@ f = IIN / (3 C VL) with IIN = 5 Iph, C = 4.38 pF a stage, VL = 0.75 V:
 
 ## Results
 
-What the first cut gives now. "tt run" figures come from `signoff sim
-signoff/pace_lumen.toml BENCH --corner tt` on the committed circuits (the figure
-names the bench); the whole sign-off run (`make corners`, in CI) judges every corner,
-and everything it finds unmet stands on `signoff/pending` with its best figure.
-The review's findings R1..R8 and their figures are in `docs/review.md`.
+What the first cut gives now. Figures come from `signoff sim
+signoff/pace_lumen.toml BENCH --corner C` on the committed circuits and benches
+("BENCH, C run"; corner runs used copies of the configuration, one run folder
+each); the whole sign-off run (`make corners`, in CI) judges every corner, and
+everything it finds unmet stands on `signoff/pending` with its best figure. The
+review's findings R1..R8 and their figures are in `docs/review.md`.
 
 | row (specification or project) | limit | figure | run | status |
 |---|---|---|---|---|
-| inl, 20 nA..2 uA, every corner | <= 2 % | not yet measured at every corner | transfer, whole run | pending: ring bow at ss_cold/ff_hot, channel transients that stop |
-| channel_tt (inl at tt) | <= 2 % | 1.6 % over five of seven points, before the ring's bow was compensated | transfer, tt run | pending: one transfer point stopped on "timestep too small" |
-| pd_node | <= 50 mV | 4.3..6.1 mV (amplifier on the rail, ideal load) | amp_op at ss_cold, tt, ff_hot | pending on the channel bench |
-| power at 2 uA, tt | <= 60 uW | 46.9 uW | dev channel point at 2 uA, tt (build/dev/t_chan) | pending on the transfer bench |
-| supply_dc | <= 1 % | VL line regulation 0.01..0.12 mV | rail at ss_cold, tt, ff_hot | pending on the channel bench |
-| supply_ripple | <= 1 % | VL ripple 0.2..1.2 mV p-p, mean shift < 0.004 mV | rail at ss_cold, tt, ff_hot | pending on the channel bench |
+| channel_tt (inl at tt) | <= 2 % | 0.45 % over 7 points, 20 nA..2 uA | transfer, tt run (1) | met |
+| inl, every corner | <= 2 % | 0.45 % tt, 2.19 % ss_hot, 52 % ff_hot; ss_cold: no FOUT edges at 0.93 and 2 uA; ff_cold: one operating point does not converge | transfer, each corner's run (1) | pending |
+| pd_node | <= 50 mV | 5.2 mV tt, 7.3 mV ss_hot, 6.8 mV ff_hot | transfer, same runs | pending at ss_cold, ff_cold |
+| power at 2 uA, tt | <= 60 uW | 43.9 uW | transfer, tt run (1) | met |
+| supply_dc | <= 1 % | 0.046 % at tt | supply, tt run | pending at ss_cold, ff_cold |
+| supply_ripple | <= 1 % | 0.0011 % at tt | ripple, tt run | pending at ff_cold |
+| drift (stretch) | <= 3 % | 0.93 % at tt | drift, tt run | printed |
+| inl_5na (stretch) | <= 2 % | 0.73 % over 8 points, 5 nA..2 uA | transfer_low, tt run | printed |
 | gain_spread (40 seeds, tt) | <= 1.5 % | gain 4.997 at 1 uA (no mismatch) | gain, tt, --samples 0 | judged in the whole run |
+| typ_count (make typ) | <= 1 count | 0.64 counts; counts 5, 12, 27, 127 at 20, 92.8, 430.9, 2000 nA | typ, tt run (2) | met |
+| overload (R5) | >= 1 | over-range margin 1.75, clock margin 1.16 | overload, tt run | pending at the corners |
 | model | <= 3 % | not built | - | pending (model issue) |
 | ring_flat (R1) | <= 0.4 % | 0.367 % | ring, tt run | met at tt; 3.4..3.5 % at ss_cold, ff_hot |
 | amp_ratio_flat (R2) | <= 0.3 % | 0.145 % | amp_op, tt run | met at tt, ss_cold, ff_hot |
 | amp_sat (R3) | >= 50 mV | 78.4 mV (20 nA), 72.9 mV (2 uA) | amp_op, tt run | -4.9 mV at ff_hot |
 | rail load / line regulation (R4, R8) | <= 2 mV | 0.105 / 0.044 mV | rail, tt run | met at tt, ss_cold, ff_hot |
 | pl_counter bench | 0 failures | 432 checks, 0 failures | make counter | met |
+
+(1) The transfer runs averaged 4 periods a point after 10 time constants of the rail's
+settling; the benches now settle for 5 (benches/points.ctl). (2) The typ run before its
+first step's settling was cut from 3 periods to 1 (lumen/typ.py).
+
+Channel transients need an internal step of at most 10 ns (and 1/1600 of a period):
+a longer step can flip a stage inside one step, and a failed Newton step never
+recovers with the kit's transistor models (docs/failures/channel-timestep-too-small.md).
+The whole run is therefore long: transfer_low, overload and typ have their own time
+limits in the configuration.
 
 ## Two commands for a new machine
 
@@ -95,7 +110,7 @@ exit non-zero.
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block: pl_rail, pl_amp, pl_ring, pl_shift, and pl_channel joining them |
 | `benches/` | plain ngspice decks, one a bench; `photodiode.sp` is the photodiode model, `channel.sp` and `points.ctl` the channel fixture and point loop |
-| `rtl/pl_counter.sv`, `tb/` | the gated counter and its self-checking Verilator bench |
+| `rtl/pl_counter.sv`, `tb/` | the gated counter, its self-checking Verilator bench, and `tb/pl_counter_typ.sv`: the counter as the typ bench co-simulates it, with its own 8 MHz clock and a printed read-out |
 | `lumen/` | Python measurement code (edges, frequency, the weighted fit, each bench's figures) with its tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits (a copy) and the pending list |
 | `docs/` | the review table (`docs/review.md`), the design failures (`docs/failures/`), plots |
