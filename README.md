@@ -47,26 +47,27 @@ f = IIN / (3 C VL) with IIN = 5 Iph, C = 4.38 pF a stage, VL = 0.75 V:
 
 ## Results
 
-What the first cut gives now. Figures come from `signoff sim
-signoff/pace_lumen.toml BENCH --corner C` on the committed circuits and benches
-("BENCH, C run"; corner runs used copies of the configuration, one run folder
-each); the whole sign-off run (`make corners`, in CI) judges every corner, and
-everything it finds unmet stands on `signoff/pending` with its best figure. The
-review's findings R1..R8 and their figures are in `docs/review.md`.
+What the first cut gives now. "CI run" figures come from the whole sign-off run
+(`signoff run signoff/pace_lumen.toml`, called by `make test` in `.ci/run`) on a
+clean clone of commit 1eb7904, which has the circuits and benches of this tree;
+"tt run" figures from `signoff sim signoff/pace_lumen.toml BENCH --corner tt`. The
+whole run judges every corner, and everything it finds unmet stands on
+`signoff/pending` with its best figure. The review's findings R1..R8 and their
+figures are in `docs/review.md`.
 
 | row (specification or project) | limit | figure | run | status |
 |---|---|---|---|---|
-| channel_tt (inl at tt) | <= 2 % | 0.45 % over 7 points, 20 nA..2 uA | transfer, tt run (1) | met |
-| inl, every corner | <= 2 % | 0.45 % tt, 2.19 % ss_hot, 52 % ff_hot; ss_cold: no FOUT edges at 0.93 and 2 uA; ff_cold: one operating point does not converge | transfer, each corner's run (1) | pending |
-| pd_node | <= 50 mV | 5.2 mV tt, 7.3 mV ss_hot, 6.8 mV ff_hot | transfer, same runs | pending at ss_cold, ff_cold |
-| power at 2 uA, tt | <= 60 uW | 43.9 uW | transfer, tt run (1) | met |
-| supply_dc | <= 1 % | 0.046 % at tt | supply, tt run | pending at ss_cold, ff_cold |
-| supply_ripple | <= 1 % | 0.0011 % at tt | ripple, tt run | pending at ff_cold |
-| drift (stretch) | <= 3 % | 0.93 % at tt | drift, tt run | printed |
+| channel_tt (inl at tt) | <= 2 % | 0.447 % over 7 points, 20 nA..2 uA | transfer, CI run | met |
+| inl, every corner | <= 2 % | 0.447 % tt, 2.19 % ss_hot, 52 % ff_hot; ss_cold: no FOUT edges at 0.93 and 2 uA; ff_cold: one operating point does not converge | transfer, CI run | pending |
+| pd_node | <= 50 mV | 5.7 mV tt, 7.3 mV ss_hot, 6.8 mV ff_hot | transfer, CI run | pending at ss_cold, ff_cold |
+| power at 2 uA, tt | <= 60 uW | 43.9 uW | transfer, CI run | met |
+| supply_dc | <= 1 % | 0.046 % tt, 0.014 % ss_hot | supply, CI run | pending: ss_cold and ff_hot stop, ff_cold operating point |
+| supply_ripple | <= 1 % | 0.0011 % tt, 0.020 % ss_cold, 0.0026 % ss_hot | ripple, CI run | pending at ff_cold |
+| drift (stretch) | <= 3 % | 0.80 % tt, 3.31 % ss, 2.18 % ff | drift, CI run | printed |
 | inl_5na (stretch) | <= 2 % | 0.73 % over 8 points, 5 nA..2 uA | transfer_low, tt run | printed |
-| gain_spread (40 seeds, tt) | <= 1.5 % | gain 4.997 at 1 uA (no mismatch) | gain, tt, --samples 0 | judged in the whole run |
-| typ_count (make typ) | <= 1 count | 0.64 counts; counts 5, 12, 27, 127 at 20, 92.8, 430.9, 2000 nA | typ, tt run (2) | met |
-| overload (R5) | >= 1 | over-range margin 1.75, clock margin 1.16 | overload, tt run | pending at the corners |
+| gain_spread (40 seeds, tt) | <= 1.5 % | gain 4.997 at 1 uA without mismatch; 0.08..5.08 over 29 of 40 seeds, 11 operating points fail | gain, tt, --samples 0; CI run | pending |
+| typ_count (make typ) | <= 1 count | 0.29 counts; counts 5, 12, 27, 126 at 20, 92.8, 430.9, 2000 nA | typ, CI run | met |
+| overload (R5) | >= 1 | over-range margin 1.75, clock margin 1.16 at tt | overload, CI run | pending at the corners |
 | model | <= 3 % | not built | - | pending (model issue) |
 | ring_flat (R1) | <= 0.4 % | 0.367 % | ring, tt run | met at tt; 3.4..3.5 % at ss_cold, ff_hot |
 | amp_ratio_flat (R2) | <= 0.3 % | 0.145 % | amp_op, tt run | met at tt, ss_cold, ff_hot |
@@ -74,15 +75,11 @@ review's findings R1..R8 and their figures are in `docs/review.md`.
 | rail load / line regulation (R4, R8) | <= 2 mV | 0.105 / 0.044 mV | rail, tt run | met at tt, ss_cold, ff_hot |
 | pl_counter bench | 0 failures | 432 checks, 0 failures | make counter | met |
 
-(1) The transfer runs averaged 4 periods a point after 10 time constants of the rail's
-settling; the benches now settle for 5 (benches/points.ctl). (2) The typ run before its
-first step's settling was cut from 3 periods to 1 (lumen/typ.py).
-
 Channel transients need an internal step of at most 10 ns (and 1/1600 of a period):
 a longer step can flip a stage inside one step, and a failed Newton step never
 recovers with the kit's transistor models (docs/failures/channel-timestep-too-small.md).
-The whole run is therefore long: transfer_low, overload and typ have their own time
-limits in the configuration.
+The whole run is therefore long (80 minutes on 8 cores in CI): transfer_low, overload
+and typ have their own time limits in the configuration.
 
 ## Two commands for a new machine
 
