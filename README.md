@@ -64,7 +64,7 @@ figures are in `docs/review.md`.
 | supply_dc | <= 1 % | 0.046 % tt, 0.014 % ss_hot | supply, CI run | pending: ss_cold and ff_hot stop, ff_cold operating point |
 | supply_ripple | <= 1 % | 0.0011 % tt, 0.020 % ss_cold, 0.0026 % ss_hot | ripple, CI run | pending at ff_cold |
 | drift (stretch) | <= 3 % | 0.80 % tt, 3.31 % ss, 2.18 % ff | drift, CI run | printed |
-| inl_5na (stretch) | <= 2 % | 0.73 % over 8 points, 5 nA..2 uA | transfer_low, tt run | printed |
+| inl_5na (stretch) | <= 2 % | 0.98 % over 8 points, 5 nA..2 uA | transfer_low, CI run | printed |
 | gain_spread (40 seeds, tt) | <= 1.5 % | gain 4.997 at 1 uA without mismatch; 0.08..5.08 over 29 of 40 seeds, 11 operating points fail | gain, tt, --samples 0; CI run | pending |
 | typ_count (make typ) | <= 1 count | 0.29 counts; counts 5, 12, 27, 126 at 20, 92.8, 430.9, 2000 nA | typ, CI run | met |
 | overload (R5) | >= 1 | over-range margin 1.75, clock margin 1.16 at tt | overload, CI run | pending at the corners |

@@ -9,8 +9,8 @@ finds unmet stands on `signoff/pending`.
 
 | finding | bench | figure (row) | budget | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| R1 ring's detector and non-scaling delay | ring | flat_pct (ring_flat) | <= 0.4 % | 0.367 | 3.37 (1) | 3.46 (1) | met at tt; open at the corners |
-| | ring | td_ns (ring_td) | <= 0.4 ns | -0.29 | 5.9 (1) | - | met at tt; open at ss_cold |
+| R1 ring's detector and non-scaling delay | ring | flat_pct (ring_flat) | <= 0.4 % | 0.367 (1) | 3.37 (1) | 3.46 (1) | met at tt; open at the corners (2.04 ss_hot, 0.71 ff_cold) |
+| | ring | td_ns (ring_td) | <= 0.4 ns | -0.29 (1) | 5.90 (1) | -4.29 (1) | open: a negative figure fails a lone max; 3.42 ss_hot, -1.12 ff_cold |
 | R2 1:5 ratio moving with current | amp_op | ratio_flat_pct (amp_ratio_flat) | <= 0.3 % | 0.145 | 0.084 (2) | 0.265 (2) | met |
 | | gain | gain_20n / gain_200n / gain_2u | - | 4.982 / 4.993 / 4.998 (3) | | | printed |
 | R3 amplifier bias window | amp_op | sat_min_mv_20n / _2u (amp_sat_*) | >= 50 mV | 78.4 / 72.9 | 56.0 / 52.4 (2) | -4.9 / -4.7 (2) | open at ff_hot (XMK1) |
@@ -32,9 +32,8 @@ finds unmet stands on `signoff/pending`.
 | | rail | load_reg_mv (rail_load_reg) | <= 2 mV | 0.105 | 0.095 | 0.097 | met |
 
 Notes:
-1. Ring at the corners: `signoff sim build/dev/ringK.toml ring --corner ss_cold` and
-   `--corner ff_hot` on the same circuit as `analog/pl_ring.spice`
-   (docs/failures/ring-bow-attempts.md).
+1. Ring: the whole sign-off run (`signoff run signoff/pace_lumen.toml` in `.ci/run`) on a
+   clean clone of commit ba395c6 (docs/failures/ring-bow-attempts.md).
 2. amp_op at ss_cold and ff_hot: `signoff sim build/dev/ampk.toml amp_op` with the
    committed XMK1/XMK2 sizes (attempt 1 of docs/failures/amp-k-mirror-triode-ff-hot.md).
 3. gain at tt: `signoff sim signoff/pace_lumen.toml gain --corner tt --samples 0`.
