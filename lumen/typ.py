@@ -48,7 +48,7 @@ RAMP_S = 1e-6               # photocurrent step ramp
 TMAX_S = 5e-9
 # the read-out lines that tb/pl_counter_typ.sv prints for each step
 READOUT = ("count", "ovf", "valid", "gate_sel", "read_ns")
-_READOUT_LINE = re.compile(r"^\s*(count|ovf|valid|gate_sel|read_ns)_(\d+)\s*=\s*(\S+)\s*$")
+_READOUT_LINE = re.compile(r"^\s*(" + "|".join(READOUT) + r")_(\d+)\s*=\s*(\S+)\s*$")
 
 
 def plan(steps=None):
