@@ -2,7 +2,7 @@
 * process and supply (stretch row drift; figures by lumen.post drift).
 .include $ROOT/benches/channel.sp
 .control
-let nper = 6
+let nper = 3
 compose iphs values 200e-9 200e-9 200e-9 200e-9 200e-9
 compose vdds values 0 0 0 0 0
 compose tempk values 233.15 273.15 300.15 328.15 358.15

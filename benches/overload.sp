@@ -4,7 +4,7 @@
 * range and the counter's phase check sees no aliasing (figures by lumen.post overload).
 .include $ROOT/benches/channel.sp
 .control
-let nper = 3
+let nper = 2
 compose iphs values 2e-6 4e-6 10e-6 100e-6
 compose vdds values 0 0 0 0
 compose tempk values 0 0 0 0

@@ -6,10 +6,16 @@
 * Each point runs one transient from the kicked operating point, long enough for the
 * edges lumen.post needs at 0.75 x the nominal 0.5 MHz/uA (1.5 MHz above 3 uA, the
 * amplifier's clamp): 3 edges to settle, or more where the rails take longer, then nper
-* periods to average, and one edge more. The rails settle for 5 time constants of VL's
-* slowest loop (crossover 50 kHz at light load: 3.2 us; VL moves less than 0.1 mV when
-* the ring starts, so less than 1 uV is left), printed as tsettle_<k>; lumen.post skips
-* every edge before it. The print step is 1/400 of a nominal period and
+* periods to average, and one edge more. Two things settle after the kick. The ring's
+* own period is steady from its second period at low current; but the photodiode
+* node's mean moves from its stalled operating point when the ring starts (24 mV at
+* 200 nA) and the ring's input current rings at about 100 kHz, a rate that does not
+* scale with Iph: at 2 uA at tt f swings +-1.5 % and is within +-0.3 % after 16 us,
+* and at 200 nA the periods after the third edge are within 0.05 % of the settled one
+* at 27 C but within 0.8 % at 85 C (transfer and drift benches at tt). So every point
+* skips 3 edges and every edge before tsettle = 16 us, 5 time constants of VL's
+* slowest loop (crossover 50 kHz at light load: 3.2 us), printed as tsettle_<k>.
+* The print step is 1/400 of a nominal period and
 * the internal step at most 1/1600 of it and at most 10 ns: a longer step can jump a
 * stage's detector and inverters from one state to the other, and a Newton iteration that
 * fails there never recovers (docs/failures/channel-timestep-too-small.md). The point prints

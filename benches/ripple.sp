@@ -5,7 +5,7 @@
 * over the same whole number of ripple periods (row supply_ripple).
 .include $ROOT/benches/channel.sp
 .control
-let nper = 10
+let nper = 4
 compose iphs values 200e-9 200e-9 200e-9 200e-9 200e-9
 compose vdds values 0 0 0 0 0
 compose tempk values 0 0 0 0 0

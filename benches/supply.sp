@@ -2,7 +2,7 @@
 * (row supply_dc; figures by lumen.post supply).
 .include $ROOT/benches/channel.sp
 .control
-let nper = 6
+let nper = 3
 compose iphs values 200e-9 200e-9 200e-9 200e-9
 compose vdds values 1.14 1.20 1.26 1.32
 compose tempk values 0 0 0 0

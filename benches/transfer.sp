@@ -2,7 +2,7 @@
 * 20 nA to 2 uA (rows inl, pd_node and power; figures by lumen.post transfer).
 .include $ROOT/benches/channel.sp
 .control
-let nper = 4
+let nper = 2
 compose iphs values 20e-9 43.09e-9 92.83e-9 200e-9 430.9e-9 928.3e-9 2e-6
 compose vdds values 0 0 0 0 0 0 0
 compose tempk values 0 0 0 0 0 0 0

@@ -34,8 +34,9 @@ finds unmet stands on `signoff/pending`.
 Notes:
 1. Ring: the whole sign-off run (`signoff run signoff/pace_lumen.toml` in `.ci/run`) on a
    clean clone of commit ba395c6 (docs/failures/ring-bow-attempts.md).
-2. amp_op at ss_cold and ff_hot: `signoff sim build/dev/ampk.toml amp_op` with the
-   committed XMK1/XMK2 sizes (attempt 1 of docs/failures/amp-k-mirror-triode-ff-hot.md).
+2. amp_op at ss_cold and ff_hot: the whole sign-off run (`signoff run
+   signoff/pace_lumen.toml` in `.ci/run`) on a clean clone of commit ba395c6, whose
+   pl_amp is the committed one (docs/failures/amp-k-mirror-triode-ff-hot.md).
 3. gain at tt: `signoff sim signoff/pace_lumen.toml gain --corner tt --samples 0`.
 4. The channel benches (transfer, supply, ripple, overload): the whole sign-off run
    (`signoff run signoff/pace_lumen.toml` in `.ci/run`) on a clean clone of commit

@@ -8,7 +8,8 @@ Cause: XMK1, the diode that mirrors M4's current (Ib/4, about 13 nA), was w=1u l
 at 85 C on fast silicon its Vgs in weak inversion sits below the model's vdsat
 (about 4 UT), so the diode and its 4x copy XMK2 run at different drain conditions.
 
-Attempts (amp_op at tt / ss_cold / ff_hot, least margin at 20 nA, build/dev/ampk.toml):
+Attempts (amp_op at tt / ss_cold / ff_hot, least margin at 20 nA; each run on a work
+copy of the configuration whose pl_amp had the sizes of the attempt):
 1. XMK1 w=0.3u l=20u, XMK2 four such units: 78 / 56 / -4.9 mV (still XMK1 at ff_hot).
 2. w=0.15u l=20u: 60 / 40 / -17 mV (narrow-width effect works against it).
 3. w=0.3u l=40u: 62 / 43 / 17 mV (ss_cold falls under 50 mV).
