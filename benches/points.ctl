@@ -15,10 +15,13 @@
 * at 27 C but within 0.8 % at 85 C (transfer and drift benches at tt). So every point
 * skips 3 edges and every edge before tsettle = 16 us, 5 time constants of VL's
 * slowest loop (crossover 50 kHz at light load: 3.2 us), printed as tsettle_<k>.
-* The print step is 1/400 of a nominal period and
-* the internal step at most 1/1600 of it and at most 10 ns: a longer step can jump a
+* The print step is 1/400 of a nominal period and the internal step at most 1/1600 of
+* it and at most 10 ns (10 ns x 20 nA / Iph below 20 nA): a longer step can jump a
 * stage's detector and inverters from one state to the other, and a Newton iteration that
-* fails there never recovers (docs/failures/channel-timestep-too-small.md). The point prints
+* fails there never recovers (docs/failures/channel-timestep-too-small.md). A flip is
+* driven by the starving currents and the detector's tail, all proportional to Iph, so
+* below 20 nA the cap grows as 1/Iph: the 5 nA and 11.77 nA points at tt ran through
+* with 40 ns and 17 ns, their f within 0.002 % of the 10 ns run. The point prints
 * how far it got (tend_<k> against tstop_<k>); lumen.post fails a point that stopped
 * early. The point writes pt<k>.dat and prints its settings.
 .control
@@ -35,8 +38,13 @@ while k < length(iphs)
   end
   let tstep = 1 / (fnom * 400)
   let tmax = 1 / (fnom * 1600)
-  if tmax > 10e-9
-    let tmax = 10e-9
+  * the 10 ns cap grows as 1/Iph below 20 nA, where a stage's flip is as much slower
+  let tcap = 10e-9 * 20e-9 / iph
+  if tcap < 10e-9
+    let tcap = 10e-9
+  end
+  if tmax > tcap
+    let tmax = tcap
   end
   let tsettle = 5 * 3.2e-6
   let tstop = (nper + 4) / (0.75 * fnom)

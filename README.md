@@ -49,7 +49,8 @@ f = IIN / (3 C VL) with IIN = 5 Iph, C = 4.38 pF a stage, VL = 0.75 V:
 
 What the first cut gives now. "CI run" figures come from the whole sign-off run
 (`signoff run signoff/pace_lumen.toml`, called by `make test` in `.ci/run`) on a
-clean clone of commit 1eb7904, which has the circuits and benches of this tree;
+clean clone of commit ae6c45d, which has the circuits of this tree and its benches
+but for the longer internal step below 20 nA (which moves f there by 0.002 %);
 "tt run" figures from `signoff sim signoff/pace_lumen.toml BENCH --corner tt`. The
 whole run judges every corner, and everything it finds unmet stands on
 `signoff/pending` with its best figure. The review's findings R1..R8 and their
@@ -57,17 +58,17 @@ figures are in `docs/review.md`.
 
 | row (specification or project) | limit | figure | run | status |
 |---|---|---|---|---|
-| channel_tt (inl at tt) | <= 2 % | 0.447 % over 7 points, 20 nA..2 uA | transfer, CI run | met |
-| inl, every corner | <= 2 % | 0.447 % tt, 2.19 % ss_hot, 52 % ff_hot; ss_cold: no FOUT edges at 0.93 and 2 uA; ff_cold: one operating point does not converge | transfer, CI run | pending |
-| pd_node | <= 50 mV | 5.7 mV tt, 7.3 mV ss_hot, 6.8 mV ff_hot | transfer, CI run | pending at ss_cold, ff_cold |
+| channel_tt (inl at tt) | <= 2 % | 0.448 % over 7 points, 20 nA..2 uA | transfer, CI run | met |
+| inl, every corner | <= 2 % | 0.448 % tt, 2.23 % ss_hot, 53 % ff_hot; ss_cold: no FOUT edges at 0.93 and 2 uA; ff_cold: one operating point does not converge | transfer, CI run | pending |
+| pd_node | <= 50 mV | 6.6 mV tt, 7.6 mV ss_hot, 15.0 mV ff_hot | transfer, CI run | pending at ss_cold, ff_cold |
 | power at 2 uA, tt | <= 60 uW | 43.9 uW | transfer, CI run | met |
-| supply_dc | <= 1 % | 0.046 % tt, 0.014 % ss_hot | supply, CI run | pending: ss_cold and ff_hot stop, ff_cold operating point |
-| supply_ripple | <= 1 % | 0.0011 % tt, 0.020 % ss_cold, 0.0026 % ss_hot | ripple, CI run | pending at ff_cold |
-| drift (stretch) | <= 3 % | 0.80 % tt, 3.31 % ss, 2.18 % ff | drift, CI run | printed |
-| inl_5na (stretch) | <= 2 % | 0.98 % over 8 points, 5 nA..2 uA | transfer_low, CI run | printed |
+| supply_dc | <= 1 % | 0.045 % tt, 0.023 % ss_hot | supply, CI run | pending: ss_cold and ff_hot stop, ff_cold operating point |
+| supply_ripple | <= 1 % | 0.0006 % tt, 0.020 % ss_cold, 0.005 % ss_hot, 0.022 % ff_hot | ripple, CI run | pending at ff_cold |
+| drift (stretch) | <= 3 % | 0.70 % tt, 6.58 % ss (a point still settling: 2.2 % from its settled periods), 2.18 % ff | drift, CI run | printed; on the pending list |
+| inl_5na (stretch) | <= 2 % | 1.04 % over 8 points, 5 nA..2 uA | transfer_low, CI run | met |
 | gain_spread (40 seeds, tt) | <= 1.5 % | gain 4.997 at 1 uA without mismatch; 0.08..5.08 over 29 of 40 seeds, 11 operating points fail | gain, tt, --samples 0; CI run | pending |
 | typ_count (make typ) | <= 1 count | 0.29 counts; counts 5, 12, 27, 126 at 20, 92.8, 430.9, 2000 nA | typ, CI run | met |
-| overload (R5) | >= 1 | over-range margin 1.75, clock margin 1.16 at tt | overload, CI run | pending at the corners |
+| overload (R5) | >= 1 | over-range margin 1.75, clock margin 1.16 at tt; 1.97 / 0.73 at ff_hot | overload, CI run | pending at the corners |
 | model | <= 3 % | not built | - | pending (model issue) |
 | ring_flat (R1) | <= 0.4 % | 0.367 % | ring, tt run | met at tt; 3.4..3.5 % at ss_cold, ff_hot |
 | amp_ratio_flat (R2) | <= 0.3 % | 0.145 % | amp_op, tt run | met at tt, ss_cold, ff_hot |
@@ -75,11 +76,12 @@ figures are in `docs/review.md`.
 | rail load / line regulation (R4, R8) | <= 2 mV | 0.105 / 0.044 mV | rail, tt run | met at tt, ss_cold, ff_hot |
 | pl_counter bench | 0 failures | 432 checks, 0 failures | make counter | met |
 
-Channel transients need an internal step of at most 10 ns (and 1/1600 of a period):
-a longer step can flip a stage inside one step, and a failed Newton step never
-recovers with the kit's transistor models (docs/failures/channel-timestep-too-small.md).
-The whole run is therefore long (80 minutes on 8 cores in CI): transfer_low, overload
-and typ have their own time limits in the configuration.
+Channel transients need an internal step of at most 10 ns (and 1/1600 of a period;
+longer below 20 nA, where a stage flips more slowly): a longer step can flip a stage
+inside one step, and a failed Newton step never recovers with the kit's transistor
+models (docs/failures/channel-timestep-too-small.md). The whole CI run on ae6c45d took
+64 minutes on 8 cores; transfer_low (46 minutes of it, started 27 minutes in) and typ
+set its length, and transfer_low's two lowest points now take a longer step.
 
 ## Two commands for a new machine
 
