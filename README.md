@@ -49,8 +49,7 @@ f = IIN / (3 C VL) with IIN = 5 Iph, C = 4.38 pF a stage, VL = 0.75 V:
 
 What the first cut gives now. "CI run" figures come from the whole sign-off run
 (`signoff run signoff/pace_lumen.toml`, called by `make test` in `.ci/run`) on a
-clean clone of commit ae6c45d, which has the circuits of this tree and its benches
-but for the longer internal step below 20 nA (which moves f there by 0.002 %);
+clean clone of commit f111b0e, which has the circuits and benches of this tree;
 "tt run" figures from `signoff sim signoff/pace_lumen.toml BENCH --corner tt`. The
 whole run judges every corner, and everything it finds unmet stands on
 `signoff/pending` with its best figure. The review's findings R1..R8 and their
@@ -79,9 +78,10 @@ figures are in `docs/review.md`.
 Channel transients need an internal step of at most 10 ns (and 1/1600 of a period;
 longer below 20 nA, where a stage flips more slowly): a longer step can flip a stage
 inside one step, and a failed Newton step never recovers with the kit's transistor
-models (docs/failures/channel-timestep-too-small.md). The whole CI run on ae6c45d took
-64 minutes on 8 cores; transfer_low (46 minutes of it, started 27 minutes in) and typ
-set its length, and transfer_low's two lowest points now take a longer step.
+models (docs/failures/channel-timestep-too-small.md). The whole CI run on f111b0e took
+58 minutes on 8 cores (its runs add up to 7 hours of one core, so 2 cores would need
+about 3.5 hours); transfer_low (31 minutes, started 25 minutes in) and typ (28
+minutes) set its length.
 
 ## Two commands for a new machine
 

@@ -40,7 +40,7 @@ Notes:
 3. gain at tt: `signoff sim signoff/pace_lumen.toml gain --corner tt --samples 0`.
 4. The channel benches (transfer, supply, ripple, overload): the whole sign-off run
    (`signoff run signoff/pace_lumen.toml` in `.ci/run`) on a clean clone of commit
-   ae6c45d. At ss_cold FOUT stays at VDD at 0.93 and 2 uA (transfer; the overload run
+   f111b0e. At ss_cold FOUT stays at VDD at 0.93 and 2 uA (transfer; the overload run
    is void there), operating points fail at ff_cold and in overload at ss_hot
    (docs/failures/channel-op-ff-cold.md), and supply points stop at ss_cold and
    ff_hot (docs/failures/channel-timestep-too-small.md); those rows stand on the

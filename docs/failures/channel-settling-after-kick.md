@@ -1,7 +1,7 @@
 # Channel benches: slow settling after the kick inflates figures at the corners
 
 Symptom: the stretch row drift reads 6.58 % at ss_cold and ss_hot in the CI run on
-ae6c45d, 3.31 % in the CI run on ba395c6, with the same circuit; only the number of
+f111b0e, 3.31 % in the CI run on ba395c6, with the same circuit; only the number of
 averaged periods differs (3 against 6, benches/drift.sp).
 
 What the point files show (drift at ss_cold, pt0..pt4, -40..85 C at 200 nA, the

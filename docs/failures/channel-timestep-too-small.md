@@ -63,12 +63,12 @@ transfer_low 3 (6 before), and transfer_low may run 60 minutes.
 a 5 ns limit the 1.46 ms run took 34 minutes on a loaded machine, and its plan was
 cut to 1.19 ms; the typ bench may run 60 minutes.
 
-Later (CI run on ae6c45d, 64 minutes): the benches average fewer periods (transfer 2,
-transfer_low 2, supply and drift 3, ripple 4), and below 20 nA the 10 ns cap grows as
+Later: the benches average fewer periods (transfer 2, transfer_low 2, supply and
+drift 3, ripple 4; CI run on ae6c45d, 64 minutes), and below 20 nA the 10 ns cap grows as
 1/Iph, since a stage's flip is driven by currents proportional to Iph: the 5 nA point
 ran through with a 40 ns cap in 5.3 minutes instead of 18, and the 11.77 nA point with
 17 ns, both within 0.002 % of the 10 ns run's f (scratch decks of one or two points,
-`signoff sim` at tt).
+`signoff sim` at tt; CI run on f111b0e, 58 minutes).
 
 Open: the limit is a stand-in for a simulator that recovers from one failed step;
 every channel run of the whole sign-off run shows whether it holds at each corner.
