@@ -78,10 +78,10 @@ figures are in `docs/review.md`.
 Channel transients need an internal step of at most 10 ns (and 1/1600 of a period;
 longer below 20 nA, where a stage flips more slowly): a longer step can flip a stage
 inside one step, and a failed Newton step never recovers with the kit's transistor
-models (docs/failures/channel-timestep-too-small.md). The whole CI run on f111b0e took
-58 minutes on 8 cores (its runs add up to 7 hours of one core, so 2 cores would need
-about 3.5 hours); transfer_low (31 minutes, started 25 minutes in) and typ (28
-minutes) set its length.
+models (docs/failures/channel-timestep-too-small.md). The whole CI run took 58 minutes
+on 8 cores on f111b0e and 65 minutes on ed8cc57, whose benches are the same (its runs
+add up to 7 hours of one core, so 2 cores would need about 3.5 hours); transfer_low
+(31 minutes on f111b0e, started 25 minutes in) and typ (28 minutes) set its length.
 
 ## Two commands for a new machine
 
