@@ -22,4 +22,5 @@ Ikick xdut.xring.n1 0 DC 0 PULSE(0 20u 1n 1n 1n 100n 1)
 + v(xdut.xrail.g)=0.62 v(xdut.xrail.vg1)=0.31 v(xdut.xrail.vga)=0.48 v(xdut.xrail.ga)=0.75
 + v(xdut.xamp.gp)=0.51 v(xdut.xamp.vg1)=0.52 v(xdut.xamp.nc)=0.338 v(xdut.xamp.pb)=0.597
 + v(xdut.iin)=0.56 v(xdut.xring.d)=0.25 v(xdut.xring.pd)=0.4 v(xdut.xring.vcn)=0.34 v(xdut.xring.vcp)=0.21
+.csparam vddc = {vdd}
 .save v(fout) v(ipd) i(vdd) i(vref) v(vdd) v(vref_src)

@@ -1,8 +1,9 @@
-* drift: the channel's frequency at 200 nA at -40, 0, 27, 55 and 85 C, on the corner's
-* process and supply (stretch row drift; figures by lumen.post drift).
+* drift: the channel's frequency at 200 nA at -40, 0, 27, 55 and 85 C
 .include $ROOT/benches/channel.sp
 .control
-let nper = 3
+let nper = 2
+let tfloor = 5e-6
+let textra = 0
 compose iphs values 200e-9 200e-9 200e-9 200e-9 200e-9
 compose vdds values 0 0 0 0 0
 compose tempk values 233.15 273.15 300.15 328.15 358.15

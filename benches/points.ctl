@@ -1,32 +1,26 @@
-* points.ctl: the point loop shared by the channel benches (included after a .control
-* block that composes, one entry a point: iphs (A), vdds (V, 0 keeps the corner's),
-* tempk (kelvin, 0 keeps the corner's), rips (1: ripple on) and ripd (ripple start
-* delay in s). No entry is negative: compose reads '-1 -1' as a subtraction.) The bench
-* also sets nper, the number of whole periods to average.
-* Each point runs one transient from the kicked operating point, long enough for the
-* edges lumen.post needs at 0.75 x the nominal 0.5 MHz/uA (1.5 MHz above 3 uA, the
-* amplifier's clamp): 3 edges to settle, or more where the rails take longer, then nper
-* periods to average, and one edge more. Two things settle after the kick. The ring's
-* own period is steady from its second period at low current; but the photodiode
-* node's mean moves from its stalled operating point when the ring starts (24 mV at
-* 200 nA) and the ring's input current rings at about 100 kHz, a rate that does not
-* scale with Iph: at 2 uA at tt f swings +-1.5 % and is within +-0.3 % after 16 us,
-* and at 200 nA the periods after the third edge are within 0.05 % of the settled one
-* at 27 C but within 0.8 % at 85 C (transfer and drift benches at tt). So every point
-* skips 3 edges and every edge before tsettle = 16 us, 5 time constants of VL's
-* slowest loop (crossover 50 kHz at light load: 3.2 us), printed as tsettle_<k>.
-* The print step is 1/400 of a nominal period and the internal step at most 1/1600 of
-* it and at most 10 ns (10 ns x 20 nA / Iph below 20 nA): a longer step can jump a
-* stage's detector and inverters from one state to the other, and a Newton iteration that
-* fails there never recovers (docs/failures/channel-timestep-too-small.md). A flip is
-* driven by the starving currents and the detector's tail, all proportional to Iph, so
-* below 20 nA the cap grows as 1/Iph: the 5 nA and 11.77 nA points at tt ran through
-* with 40 ns and 17 ns, their f within 0.002 % of the 10 ns run. The point prints
-* how far it got (tend_<k> against tstop_<k>); lumen.post fails a point that stopped
-* early. The point writes pt<k>.dat and prints its settings.
+* points.ctl: the point loop of the channel benches
+*
+* Included after a .control block that composes, one entry a point: iphs (A), vdds (V, 0
+* keeps the corner's), tempk (kelvin, 0 keeps the corner's), rips (1: ripple on) and ripd
+* (ripple start delay in s), and sets nper, the even number of whole periods to average,
+* tfloor, the earliest time an average may start, and textra, time added to each point's
+* limit. compose reads '-1 -1' as a subtraction, so no entry is negative.
+*
+* Each point is one transient from the kicked operating point. It stops once it has its
+* edges: at every rising edge of FOUT the last nper periods are split in halves, and the
+* point ends when the halves agree within tolhalf for the last two such windows, after
+* at least nskip edges and tfloor. Two windows, because one window centred on a peak
+* of a ringing f has equal halves. The old fixed stop time stays as the limit; a point
+* that reaches it unsettled is printed as such and lumen.post refuses it.
+* Internal step: at most 1/1600 of a nominal period below 1 uA and 1/800 from 1 uA, and
+* at most 10 ns (10 ns x 20 nA / Iph below 20 nA): a longer step can jump a stage's
+* detector and inverters in one step, and a failed Newton step never recovers with the
+* kit's transistor models (doc/failures/channel-timestep-too-small.md).
 .control
 set wr_singlescale
 set wr_vecnames
+let nskip = 3
+let tolhalf = 3e-4
 let k = 0
 while k < length(iphs)
   * bookkeeping vectors live in the const plot, which every tran plot sees
@@ -38,7 +32,9 @@ while k < length(iphs)
   end
   let tstep = 1 / (fnom * 400)
   let tmax = 1 / (fnom * 1600)
-  * the 10 ns cap grows as 1/Iph below 20 nA, where a stage's flip is as much slower
+  if iph >= 1e-6
+    let tmax = 1 / (fnom * 800)
+  end
   let tcap = 10e-9 * 20e-9 / iph
   if tcap < 10e-9
     let tcap = 10e-9
@@ -46,13 +42,22 @@ while k < length(iphs)
   if tmax > tcap
     let tmax = tcap
   end
-  let tsettle = 5 * 3.2e-6
-  let tstop = (nper + 4) / (0.75 * fnom)
-  if tsettle + (nper + 1) / (0.75 * fnom) > tstop
-    let tstop = tsettle + (nper + 1) / (0.75 * fnom)
+  let tsettle = tfloor
+  let tlimit = textra + tsettle + (nper + nskip + 8) / (0.75 * fnom)
+  let vddp = vddc
+  if vdds[k] > 0
+    let vddp = vdds[k]
   end
-  * each point starts from the netlist as read (reset), then sets its photocurrent,
-  * supply, temperature and ripple
+  let vhi = 0.7 * vddp
+  let vlo = 0.3 * vddp
+  let tedge = vector(nper + nskip + 200)
+  let nedge = 0
+  let done = 0
+  let armed = -1
+  let tfirst = 4 * tmax
+  let tlast = 0
+
+  * each point starts from the netlist as read, then sets its own conditions
   reset
   alter @i.xpd.iph[dc] = iph
   if vdds[k] > 0
@@ -67,26 +72,117 @@ while k < length(iphs)
     let rd = ripd[k]
     alter @vrip[pulse] = [ -0.03 0.03 $&rd 1e-9 1e-9 249e-9 500e-9 ]
   end
-  tran $&tstep $&tstop 0 $&tmax
-  set lastplot = $curplot
-  set tendstr = 0
-  if length(time) > 1
-    let tlast = time[length(time) - 1]
-    set tendstr = "$&tlast"
+
+  * first stop a few steps in (a stop at the operating point itself upsets the run),
+  * then look for FOUT low, since an edge counts only once FOUT has been low
+  delete all
+  stop when time > $&tfirst
+  tran $&tstep $&tlimit 0 $&tmax
+  let nstop = 0
+  while done = 0
+    let nt = length(time)
+    let tlast = vecmax(time)
+    let vlast = v(fout)[nt - 1]
+    let nstop = nstop + 1
+    * a run that ended without meeting its stop condition was aborted (done = 4)
+    let hit = 0
+    if armed = -1
+      let hit = tlast gt tfirst
+    end
+    if armed = 0
+      let hit = vlast lt vlo
+    end
+    if armed = 1
+      let hit = vlast gt vhi
+    end
+    if tlast >= 0.999 * tlimit
+      let done = 2
+    else
+      if hit = 0
+        let done = 4
+      end
+    end
+    if nstop > 2 * length(tedge) + 4
+      let done = 5
+    end
+    if done = 0
+      delete all
+      if armed = 1
+        * a rising edge: its time at vhi, between the last two samples
+        let v0 = v(fout)[nt - 2]
+        let t0 = time[nt - 2]
+        let tedge[nedge] = t0 + (vhi - v0) * (tlast - t0) / (vlast - v0)
+        let nedge = nedge + 1
+        let need = nskip + nper + 2
+        if nedge >= need
+          let ia = nedge - nper - 2
+          if tedge[ia] >= tsettle
+            let ok = 1
+            let w = 0
+            while w < 2
+              let e0 = nedge - 1 - w - nper
+              let em = e0 + nper / 2
+              let e1 = e0 + nper
+              let ta = tedge[em] - tedge[e0]
+              let tb = tedge[e1] - tedge[em]
+              if abs(ta / tb - 1) > tolhalf
+                let ok = 0
+              end
+              let w = w + 1
+            end
+            if ok = 1
+              let done = 1
+            end
+          end
+        end
+        if nedge >= length(tedge)
+          let done = 3
+        end
+        stop when v(fout) < $&vlo
+        let armed = 0
+      else
+        if armed = 0
+          stop when v(fout) > $&vhi
+          let armed = 1
+        else
+          stop when v(fout) < $&vlo
+          let armed = 0
+        end
+      end
+      if done = 0
+        resume
+      end
+    end
   end
-  setplot const
-  let tend = $tendstr
-  setplot $lastplot
+  delete all
+
+  * copy what the point prints into shell variables: vectors belong to their plot
+  let tend = time[length(time) - 1]
+  let nsteps = length(time)
+  set tendstr = "$&tend"
+  set stepstr = "$&nsteps"
+  set edgestr = "$&nedge"
+  set donestr = "$&done"
+  let vdd0 = v(vdd)[nsteps - 1]
+  let vref0 = v(vref_src)[nsteps - 1]
+  set vddstr = "$&vdd0"
+  set vrefstr = "$&vref0"
   wrdata pt{$&k}.dat v(fout) v(ipd) i(vdd) i(vref)
-  let vdd0 = v(vdd)[0]
-  let vref0 = v(vref_src)[0]
+  setplot const
   echo "iph_$&k = $&iph"
   echo "tsettle_$&k = $&tsettle"
   echo "periods_$&k = $&nper"
-  echo "tstop_$&k = $&tstop"
-  echo "tend_$&k = $&tend"
-  echo "vdd_$&k = $&vdd0"
-  echo "vref_$&k = $&vref0"
+  echo "tlimit_$&k = $&tlimit"
+  echo "tend_$&k = $tendstr"
+  echo "steps_$&k = $stepstr"
+  echo "edges_$&k = $edgestr"
+  if $donestr = 1
+    echo "settled_$&k = 1"
+  else
+    echo "settled_$&k = 0"
+  end
+  echo "vdd_$&k = $vddstr"
+  echo "vref_$&k = $vrefstr"
   if tempk[k] > 0
     echo "temp_$&k = $&tset"
   end
@@ -95,7 +191,6 @@ while k < length(iphs)
   else
     echo "ripple_$&k = 0"
   end
-  setplot const
   let k = k + 1
 end
 .endc

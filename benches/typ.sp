@@ -34,7 +34,7 @@ acnt [drst dfin dstart dgs3 dgs2 dgs1 dgs0] null typ_counter
 .model typ_counter d_cosim simulation="ivlng" sim_args=["pl_counter_typ.vvp"]
 .save v(fout) v(vdd)
 * typ_tmax: the channel's transients need an internal step of a few ns at most
-* (docs/failures/channel-timestep-too-small.md)
+* (doc/failures/channel-timestep-too-small.md)
 .tran 50e-9 {typ_tstop} 0 {typ_tmax}
 
 .control

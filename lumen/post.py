@@ -1,17 +1,16 @@
 """Figures of the channel benches, from what their decks wrote in the run folder.
 
 Run by the sign-off tool after each run of a deck (`post = "python3 -m lumen.post BENCH"`),
-in the project's root, with SIGNOFF_DIR naming the run folder. A deck writes, for each
-point k, `pt<k>.dat` (ngspice wrdata with wr_singlescale and wr_vecnames: time, then
-the vectors named in COLUMNS) and prints `iph_<k> = ...`, the time its loops need to
-settle (`tsettle_<k>`) and the point's own settings (`vdd_<k>`, `temp_<k>`,
-`ripple_<k>`) in its log. Each bench's figures are printed as
-`name = number`; anything that cannot be measured raises MeasureError and the run fails.
+in the project's root, with SIGNOFF_DIR naming the run folder. benches/points.ctl writes,
+for each point k, `pt<k>.dat` and prints `iph_<k> = ...` and the point's settings and
+bookkeeping in the log. Each figure is printed as `name = number`; anything that cannot
+be measured raises MeasureError and the run fails. `check` only reads the log, for the
+benches whose deck prints its own figures.
 
-Every average is over whole periods, by count: `settle` edges are skipped after the
-kick, and every edge before the point's tsettle, then the point's `periods_<k>` periods
-are averaged (the deck runs long enough for both and the
-count is checked here).
+Every average is over the last `periods_<k>` whole periods of the point, which the deck
+ends once they are settled. The average is refused when its two halves differ by more
+than HALVES_TOL, when it starts within SETTLE edges of the kick or before tsettle, or when
+the deck says that the point reached its time limit unsettled.
 """
 import argparse
 import math
@@ -22,13 +21,16 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .edges import frequency, phase_at, rising_edges, window_mean
+from .edges import phase_at, rising_edges, window_mean
 from .fit import inl_pct, residuals_pct
-from .spice import one_figure, parse_figures, read_wrdata
+from .spice import check_log, one_figure, parse_figures, read_wrdata
 
-COLUMNS = ["fout", "ipd", "ivdd", "ivref"]
-SETTLE = 3      # edges skipped after the kick
+COLUMNS = {"fout": "v(fout)", "ipd": "v(ipd)", "ivdd": "i(vdd)", "ivref": "i(vref)"}
+SETTLE = 3              # edges skipped after the kick
+HALVES_TOL = 5e-4       # largest relative difference of the two halves' mean periods
 RIPPLE_HZ = 2e6
+RIPPLE_RING_PERIODS = 10
+RIPPLE_PERIODS_MIN = 10
 
 
 def _run_dir():
@@ -42,7 +44,9 @@ def _log_figures(run_dir):
     log = run_dir / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no log")
-    return parse_figures(log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    check_log(text)
+    return parse_figures(text)
 
 
 def _points(figs):
@@ -55,36 +59,80 @@ def _points(figs):
     return ks
 
 
+def settled_window(edges, periods, settle=SETTLE, tsettle=0.0, tol=HALVES_TOL):
+    """(f, t0, t1) over the last `periods` whole periods of the edges.
+
+    Refused when the window starts within `settle` edges of the first or before
+    tsettle, or when the mean periods of its two halves differ by more than tol.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if periods < 2 or periods % 2:
+        raise MeasureError(f"periods must be even and at least two, not {periods}")
+    if len(edges) == 0:
+        raise MeasureError("no edges: the oscillator did not run")
+    first = len(edges) - 1 - periods
+    if first < settle:
+        raise MeasureError(f"too few edges: {len(edges)} seen, {settle + periods + 1} needed")
+    if not np.all(np.diff(edges) > 0):
+        raise MeasureError("edge times do not increase")
+    t0, tm, t1 = edges[first], edges[first + periods // 2], edges[-1]
+    if t0 < tsettle:
+        raise MeasureError(f"the average starts at {t0:g} s, before the settling time {tsettle:g} s")
+    half = (tm - t0) / (t1 - tm) - 1.0
+    if abs(half) > tol:
+        raise MeasureError(f"the two halves of the average differ by {half * 100:+.4f} %"
+                           f" (at most {tol * 100:g} %): the point is still settling")
+    return periods / (t1 - t0), t0, t1
+
+
 class Point:
     """One transient of the channel: its frequency, photodiode node and supply power."""
 
-    def __init__(self, run_dir, figs, k, settle=SETTLE, span=None):
+    def __init__(self, run_dir, figs, k):
         self.k = k
         self.iph = one_figure(figs, f"iph_{k}")
-        tend, tstop = one_figure(figs, f"tend_{k}"), one_figure(figs, f"tstop_{k}")
-        if not tend >= 0.999 * tstop:
-            raise MeasureError(f"point {k}: the transient stopped at {tend:g} s of {tstop:g} s")
-        periods = int(one_figure(figs, f"periods_{k}"))
-        self.periods = periods
+        if one_figure(figs, f"settled_{k}") != 1:
+            tlim = one_figure(figs, f"tlimit_{k}")
+            raise MeasureError(f"point {k}: not settled within its limit of {tlim:g} s")
+        self.periods = int(one_figure(figs, f"periods_{k}"))
+        self.steps = int(one_figure(figs, f"steps_{k}"))
         self.vdd = one_figure(figs, f"vdd_{k}")
         self.vref = one_figure(figs, f"vref_{k}")
-        d = read_wrdata(run_dir / f"pt{k}.dat", COLUMNS)
-        t, fout = d["time"], d["fout"]
         self.tsettle = one_figure(figs, f"tsettle_{k}")
-        self.edges = rising_edges(t, fout, 0.3 * self.vdd, 0.7 * self.vdd)
-        settle = max(settle, int(np.count_nonzero(self.edges < self.tsettle)))
-        self.f, t0, t1 = frequency(self.edges, settle, periods)
-        if span is not None:
-            # mean frequency over a fixed span (a whole number of ripple periods)
-            # from the first averaged edge, by the interpolated phase of the edges
-            t1 = t0 + span
-            if t1 > self.edges[-1]:
-                raise MeasureError(f"point {k}: edges end before the span of {span:g} s")
-            self.f = (phase_at(self.edges, t1) - phase_at(self.edges, t0)) / span
+        d = read_wrdata(run_dir / f"pt{k}.dat", COLUMNS)
+        self.data = d
+        self.edges = rising_edges(d["time"], d["fout"], 0.3 * self.vdd, 0.7 * self.vdd)
+        try:
+            self.f, t0, t1 = settled_window(self.edges, self.periods, tsettle=self.tsettle)
+        except MeasureError as e:
+            raise MeasureError(f"point {k}: {e}") from None
         self.window = (t0, t1)
+        self._means(t0, t1)
+
+    def _means(self, t0, t1):
+        t, d = self.data["time"], self.data
         self.vpd = window_mean(t, d["ipd"], t0, t1)
-        self.power = -(self.vdd * window_mean(t, d["ivdd"], t0, t1)
-                       + self.vref * window_mean(t, d["ivref"], t0, t1))
+        inside = (t >= t0) & (t <= t1)
+        self.vpd_min = float(np.min(d["ipd"][inside]))
+        self.power = power(self.vdd, window_mean(t, d["ivdd"], t0, t1),
+                           self.vref, window_mean(t, d["ivref"], t0, t1))
+
+    def over_span(self, span):
+        """Mean f over `span` seconds from the first averaged edge, by the edges'
+        interpolated phase; the means follow the same window."""
+        t0 = self.window[0]
+        t1 = t0 + span
+        if t1 > self.edges[-1]:
+            raise MeasureError(f"point {self.k}: edges end before the span of {span:g} s")
+        self.f = (phase_at(self.edges, t1) - phase_at(self.edges, t0)) / span
+        self.window = (t0, t1)
+        self._means(t0, t1)
+
+
+def power(vdd, ivdd, vref, ivref):
+    """Power drawn from VDD and from the VREF source, from their sources' currents
+    (ngspice's sign: current into the source's + terminal, negative when it supplies)."""
+    return -(vdd * ivdd + vref * ivref)
 
 
 def _print(name, value):
@@ -99,86 +147,156 @@ def _all_points(run_dir, need, what):
     pts = [Point(run_dir, figs, k) for k in _points(figs)]
     if len(pts) < need:
         raise MeasureError(f"{len(pts)} points: {what} needs {need}")
-    return pts
+    _print("steps", sum(p.steps for p in pts))
+    return figs, pts
 
 
-def transfer(run_dir):
-    pts = _all_points(run_dir, 7, "the transfer")
+def spread_pct(values, ref):
+    """(max - min) / ref, in %."""
+    v = np.asarray(values, dtype=float)
+    return float((v.max() - v.min()) / ref * 100.0)
+
+
+def pd_move_mv(means):
+    """(max - min) of the photodiode node's mean voltages, in mV."""
+    return (max(means) - min(means)) * 1e3
+
+
+def _transfer_points(run_dir):
+    _, pts = _all_points(run_dir, 7, "the transfer")
     cur = np.array([p.iph for p in pts])
     freq = np.array([p.f for p in pts])
     for p, r in zip(pts, residuals_pct(cur, freq)):
         _print(f"f_{p.k}", p.f)
         _print(f"resid_pct_{p.k}", r)
     _print("inl_pct", inl_pct(cur, freq))
-    vpd = [p.vpd for p in pts]
-    _print("pd_move_mv", (max(vpd) - min(vpd)) * 1e3)
+    return pts, cur
+
+
+def transfer(run_dir):
+    pts, cur = _transfer_points(run_dir)
+    _print("pd_move_mv", pd_move_mv([p.vpd for p in pts]))
     top = pts[int(np.argmax(cur))]
     _print("power_uw", top.power * 1e6)
 
 
+def transfer_low(run_dir):
+    _transfer_points(run_dir)
+
+
 def supply(run_dir):
-    pts = _all_points(run_dir, 4, "the supply sweep")
+    _, pts = _all_points(run_dir, 4, "the supply sweep")
     f = np.array([p.f for p in pts])
     for p in pts:
         _print(f"f_{p.k}", p.f)
-    _print("shift_pct", (f.max() - f.min()) / f.mean() * 100.0)
+    _print("shift_pct", spread_pct(f, f.mean()))
+
+
+def ripple_span(f_ring):
+    """The averaging span of the ripple bench: the least whole number of ripple periods,
+    at least RIPPLE_PERIODS_MIN, that holds RIPPLE_RING_PERIODS periods of the ring."""
+    n = max(RIPPLE_PERIODS_MIN, math.ceil(RIPPLE_RING_PERIODS / f_ring * RIPPLE_HZ - 1e-9))
+    return n, n / RIPPLE_HZ
+
+
+def ripple_shift(f_without, f_with):
+    """Worst |f_with / f_without - 1| over the ripple phases, in %."""
+    return max(abs(f / f_without - 1.0) for f in f_with) * 100.0
 
 
 def ripple(run_dir):
-    """Point 0 without ripple, points 1.. with ripple at their start phases. Each mean
-    is taken over the least whole number of ripple periods that holds point 0's
-    averaged number of ring periods (periods_0), and at least ten."""
+    """Point 0 without ripple, points 1.. with ripple at their start phases, each
+    averaged over the same span of whole ripple periods, long enough for ten periods of
+    the slowest point."""
     figs = _log_figures(run_dir)
     ks = _points(figs)
     if len(ks) < 5:
         raise MeasureError(f"{len(ks)} points: the ripple bench needs one without and four with")
     if one_figure(figs, "ripple_0") != 0 or any(one_figure(figs, f"ripple_{k}") == 0 for k in ks[1:]):
         raise MeasureError("point 0 must be without ripple and the others with it")
-    ref = Point(run_dir, figs, 0)
-    n_rip = max(10, math.ceil(ref.periods / ref.f * RIPPLE_HZ))
-    span = n_rip / RIPPLE_HZ
-    base = Point(run_dir, figs, 0, span=span)
-    worst = 0.0
-    _print("f_0", base.f)
-    for k in ks[1:]:
-        p = Point(run_dir, figs, k, span=span)
-        _print(f"f_{k}", p.f)
-        worst = max(worst, abs(p.f / base.f - 1.0) * 100.0)
+    pts = [Point(run_dir, figs, k) for k in ks]
+    _print("steps", sum(p.steps for p in pts))
+    n_rip, span = ripple_span(min(p.f for p in pts))
+    for p in pts:
+        if span * p.f < RIPPLE_RING_PERIODS * (1 - 1e-9):
+            raise MeasureError(f"point {p.k}: the span of {n_rip} ripple periods holds"
+                               f" {span * p.f:.2f} ring periods, fewer than {RIPPLE_RING_PERIODS}")
+        p.over_span(span)
+        _print(f"f_{p.k}", p.f)
     _print("ripple_periods", n_rip)
-    _print("shift_pct", worst)
+    _print("ring_periods", span * pts[0].f)
+    _print("shift_pct", ripple_shift(pts[0].f, [p.f for p in pts[1:]]))
+
+
+def drift_pct(temps, freqs):
+    """(max - min) of f over the temperatures, over f at 27 C, in %."""
+    temps = np.asarray(temps, dtype=float)
+    at27 = np.flatnonzero(np.abs(temps - 27.0) < 0.01)
+    if len(at27) != 1:
+        raise MeasureError("drift needs its temperatures to hold 27 C once")
+    return spread_pct(freqs, np.asarray(freqs, dtype=float)[at27[0]])
 
 
 def drift(run_dir):
-    figs = _log_figures(run_dir)
-    pts = _all_points(run_dir, 5, "drift")
-    temps = np.array([one_figure(figs, f"temp_{p.k}") for p in pts])
-    at27 = np.flatnonzero(np.abs(temps - 27.0) < 0.01)
-    if len(at27) != 1:
-        raise MeasureError("drift needs five temperatures including 27 C once")
-    f = np.array([p.f for p in pts])
+    figs, pts = _all_points(run_dir, 5, "drift")
+    temps = [one_figure(figs, f"temp_{p.k}") for p in pts]
+    f = [p.f for p in pts]
     for p in pts:
         _print(f"f_{p.k}", p.f)
-    f27 = f[at27[0]]
-    _print("drift_pct", (f.max() - f.min()) / f27 * 100.0)
+    _print("drift_pct", drift_pct(temps, f))
 
 
 def overload(run_dir):
-    """Point 0 at full scale (2 uA), then the over-range points. The reading stays
-    over-range (above full scale) and below a quarter of the slowest counter clock."""
-    figs = _log_figures(run_dir)
-    pts = _all_points(run_dir, 2, "the overload bench")
+    """Over-range points only (the full-scale point is transfer's). The reading stays
+    below a quarter of the slowest counter clock, and the photodiode node above 0.3 V."""
+    figs, pts = _all_points(run_dir, 3, "the overload bench")
     clk_min = one_figure(figs, "clk_min_hz")
-    full = pts[0]
     for p in pts:
         _print(f"f_{p.k}", p.f)
         _print(f"power_uw_{p.k}", p.power * 1e6)
-    over = [p.f for p in pts[1:]]
-    _print("over_margin", min(over) / full.f)
-    _print("clk4_margin", (clk_min / 4.0) / max(over))
+    f = [p.f for p in pts]
+    _print("over_monotonic", float(all(b >= a * (1 - 1e-3) for a, b in zip(f, f[1:]))))
+    _print("clk4_margin", (clk_min / 4.0) / max(f))
+    _print("ipd_min_v", min(p.vpd_min for p in pts))
 
 
-BENCHES = {"transfer": transfer, "transfer_low": transfer, "supply": supply,
-           "ripple": ripple, "drift": drift, "overload": overload}
+SETTLE_TOL = 0.01      # a period within 1 % of the settled one
+
+
+def settle_time(edges, f_settled, t90, tol=SETTLE_TOL):
+    """Time from t90 until every later period is within tol of 1/f_settled: the end of
+    the last period that ends after t90 and is off by more, or t90 if there is none."""
+    edges = np.asarray(edges, dtype=float)
+    periods = np.diff(edges)
+    bad = (np.abs(periods * f_settled - 1.0) > tol) & (edges[1:] > t90)
+    if not np.any(bad):
+        return 0.0
+    return float(edges[1:][bad][-1] - t90)
+
+
+def startup(run_dir):
+    """Each point powered up from zero: the time until FOUT's period stays within 1 %
+    of its settled value, from VREF at 90 %; the worse of the points."""
+    figs, pts = _all_points(run_dir, 2, "the start-up bench")
+    t90 = one_figure(figs, "t90")
+    worst = 0.0
+    for p in pts:
+        s = settle_time(p.edges, p.f, t90) * 1e6
+        _print(f"f_{p.k}", p.f)
+        _print(f"vpd_{p.k}", p.vpd)
+        _print(f"settle_us_{p.k}", s)
+        worst = max(worst, s)
+    _print("settle_us", worst)
+
+
+def check(run_dir):
+    """For decks that print their own figures: the log must show no fallback."""
+    _log_figures(run_dir)
+
+
+BENCHES = {"transfer": transfer, "transfer_low": transfer_low, "supply": supply,
+           "ripple": ripple, "drift": drift, "overload": overload, "startup": startup,
+           "check": check}
 
 
 def main(argv=None):

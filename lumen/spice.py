@@ -10,53 +10,61 @@ from . import MeasureError
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
-def read_wrdata(path, names):
-    """Reads a table written by ngspice `wrdata FILE v1 v2 ...` (with `set wr_singlescale`
-    and `set wr_vecnames`, or without: then every vector brings its own time column).
+def read_wrdata(path, columns):
+    """Reads a table written by ngspice `wrdata FILE VEC ...` with `set wr_singlescale`
+    and `set wr_vecnames`: a header line `time VEC ...`, then one row a time point.
 
-    Returns {"time": array, name: array, ...} for the names given, in the order written.
+    columns maps each key the caller wants to the vector's name as ngspice writes it in
+    the header (e.g. {"fout": "v(fout)"}); the header must name exactly time and those
+    vectors, in that order, so that a table written with other or swapped columns is
+    refused rather than read by position. Returns {"time": array, key: array, ...}.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such data file (did the simulation run?)")
+    want = ["time"] + [name.lower() for name in columns.values()]
     rows = []
     header = None
     for lineno, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
+        if header is None:
+            header = [f.lower() for f in fields]
+            if header != want:
+                raise MeasureError(f"{path}: columns {header}, expected {want}")
+            continue
         try:
             rows.append([float(x) for x in fields])
         except ValueError:
-            if header is None and not rows:
-                header = fields
-                continue
-            raise MeasureError(f"{path}:{lineno}: not a number in {line!r}")
+            raise MeasureError(f"{path}:{lineno}: not a number in {line!r}") from None
+    if header is None:
+        raise MeasureError(f"{path}: empty file")
     if not rows:
         raise MeasureError(f"{path}: no data rows")
     width = {len(r) for r in rows}
-    if len(width) != 1:
-        raise MeasureError(f"{path}: rows of different widths {sorted(width)}")
+    if width != {len(want)}:
+        raise MeasureError(f"{path}: rows of widths {sorted(width)} under {len(want)} column names")
     data = np.array(rows)
-    ncol = data.shape[1]
-    if ncol == len(names) + 1:          # wr_singlescale: time, then one column a vector
-        cols = {"time": data[:, 0]}
-        for k, name in enumerate(names):
-            cols[name] = data[:, k + 1]
-    elif ncol == 2 * len(names):        # a time column before each vector
-        cols = {"time": data[:, 0]}
-        for k, name in enumerate(names):
-            if not np.array_equal(data[:, 2 * k], data[:, 0]):
-                raise MeasureError(f"{path}: vectors on different time scales")
-            cols[name] = data[:, 2 * k + 1]
-    else:
-        raise MeasureError(f"{path}: {ncol} columns for vectors {names}")
+    cols = {"time": data[:, 0]}
+    for k, key in enumerate(columns):
+        cols[key] = data[:, k + 1]
     for name, col in cols.items():
         if not np.all(np.isfinite(col)):
             raise MeasureError(f"{path}: {name} holds NaN or infinity")
     if np.any(np.diff(cols["time"]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return cols
+
+
+def check_log(text):
+    """Raises when ngspice fell back on its transient operating point: the values it
+    then prints are a snapshot of a transient, not an operating point."""
+    for line in text.splitlines():
+        low = line.lower()
+        if "transient op started" in low:
+            raise MeasureError("ngspice fell back on a transient operating point"
+                               f" ({line.strip()!r}): an operating point failed")
 
 
 def parse_figures(text):

@@ -28,7 +28,7 @@ import numpy as np
 from . import MeasureError
 from .edges import rising_edges
 from .fit import inl_pct, residuals_pct
-from .spice import one_figure, parse_figures, read_wrdata
+from .spice import check_log, one_figure, parse_figures, read_wrdata
 
 F_CLK = 8e6                 # counter clock, the slowest the architecture allows
 T_CLK = 1.0 / F_CLK
@@ -44,7 +44,7 @@ MIN_SETTLE_S = 16e-6        # 5 time constants of the VL loop at light load (as 
 READ_CLOCKS = 8
 RAMP_S = 1e-6               # photocurrent step ramp
 # internal step limit of the transient: the channel's transients need a few ns at most
-# (docs/failures/channel-timestep-too-small.md)
+# (doc/failures/channel-timestep-too-small.md)
 TMAX_S = 5e-9
 # the read-out lines that tb/pl_counter_typ.sv prints for each step
 READOUT = ("count", "ovf", "valid", "gate_sel", "read_ns")
@@ -166,9 +166,10 @@ def read_counter(text, nsteps):
 def post(run_dir, steps=None):
     rows, _ = plan(steps)
     log = (run_dir / "run.log").read_text(errors="replace")
+    check_log(log)
     figs = parse_figures(log)
     readout = read_counter(log, len(rows))
-    d = read_wrdata(run_dir / "typ.dat", ["fout"])
+    d = read_wrdata(run_dir / "typ.dat", {"fout": "v(fout)"})
     t = d["time"]
     vdd = one_figure(figs, "vdd_v")
     edges = rising_edges(t, d["fout"], 0.3 * vdd, 0.7 * vdd)

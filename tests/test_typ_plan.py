@@ -152,3 +152,23 @@ def test_post_fails_on_a_run_that_ended_early(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert typ.main(["post"]) == 1
     assert "step 2: the run ended before the read time" in capsys.readouterr().err
+
+
+def test_count_error_known_answer(tmp_path, monkeypatch, capsys):
+    steps = [(2e-6, 0), (1e-6, 0)]
+    rows, t_end = typ.plan(steps)
+    t = np.linspace(0.0, t_end, 400001)
+    f = np.where(t < rows[1][2], 1e6, 5e5)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    fout = 1.2 * np.clip(0.5 + 8 * np.sin(2 * np.pi * (phase - 0.2)), 0.0, 1.0)
+    np.savetxt(tmp_path / "typ.dat", np.column_stack([t, fout]), header="time v(fout)", comments="")
+    # expected counts: 1 MHz and 0.5 MHz over 1024 clocks of 8 MHz, 128 and 64
+    counts = [130, 63]
+    log = ["vdd_v = 1.2"]
+    for k, ((_, g, _ts, _tst, _to, _tc, t_read), c) in enumerate(zip(rows, counts)):
+        log += [f"count_{k} = {c}", f"ovf_{k} = 0", f"valid_{k} = 1", f"gate_sel_{k} = {g}",
+                f"read_ns_{k} = {t_read * 1e9:.3f}"]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    typ.post(tmp_path, steps)
+    out = parse_figures(capsys.readouterr().out)
+    assert out["count_err_max"][0] == pytest.approx(2.0, abs=0.02)
