@@ -3,11 +3,13 @@
 # kit's models at each corner; only its last line SIGNOFF PASS is signed off.
 
 CONFIG  := signoff/pace_lumen.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 SEED    ?= 1
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_fastpass,ff_slowpass
 
-.PHONY: typ corners counter test pytest layout model datasheet clean
+.PHONY: typ corners crossings counter test pytest layout model datasheet clean
 
 # The whole channel at 27 C and 1.2 V, input stepped from 20 nA to 2 uA, with
 # pl_counter co-simulated (ngspice d_cosim and Icarus). Prints the stepped transfer
@@ -19,10 +21,22 @@ typ:
 	@cat build/signoff/pace_lumen.sim.typ/spec/typ/tt/typ.txt
 	@echo "typ: plot in build/typ/typ.png"
 
-# Every check of the sign-off configuration: the specification's rows at the five
-# corners and over 40 mismatch seeds, the review's rows and the counter's bench.
+# Every sign-off configuration: the channel's rows at the five corners and over 40
+# mismatch seeds with the counter's bench, then pl_amp's and pl_ring's own rows. Each
+# run prints its wall time and the CPU time of its simulations.
 corners:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for c in $(CONFIGS); do \
+	  $(PYTHON) .ci/timed.py $$c $(SIGNOFF) run $$c || status=1; \
+	done; exit $$status
+
+# Each block's shortest benches at four corners beyond the specification's, outside CI;
+# doc/crossings.md is written from the runs.
+crossings:
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/pace_lumen.toml rail rail_loop shift --corner $(CROSSINGS) --out build/crossings/pace_lumen | tee build/crossings/pace_lumen.log
+	$(SIGNOFF) sim crossings/pl_amp.toml amp_op --corner $(CROSSINGS) --out build/crossings/pl_amp | tee build/crossings/pl_amp.log
+	$(SIGNOFF) sim crossings/pl_ring.toml ring bias_op --corner $(CROSSINGS) --out build/crossings/pl_ring | tee build/crossings/pl_ring.log
+	$(PYTHON) crossings/report.py build/crossings > doc/crossings.md
 
 # pl_counter's self-checking bench under Verilator; fails on any failed check.
 counter:

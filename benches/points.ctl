@@ -19,7 +19,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-let nskip = 3
+let nskip = 2
 let tolhalf = 3e-4
 let k = 0
 while k < length(iphs)

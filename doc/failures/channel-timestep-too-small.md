@@ -72,3 +72,10 @@ ran through with a 40 ns cap in 5.3 minutes instead of 18, and the 11.77 nA poin
 
 Open: the limit is a stand-in for a simulator that recovers from one failed step;
 every channel run of the whole sign-off run shows whether it holds at each corner.
+
+## Third round: T/800 below 1 uA
+
+With the step limited to 1/800 of a period at every current (10 ns at 200 nA), the
+supply bench at tt (`signoff sim signoff/pace_lumen.toml supply --corner tt`, first-cut
+circuits, points that stop once settled) stopped its fourth point on "Timestep too
+small ... d.xpd.ddark" at 27.7 us. The points below 1 uA keep 1/1600.
