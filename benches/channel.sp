@@ -1,7 +1,4 @@
-* channel fixture, included by the channel benches: pl_channel fed from the corner's
-* supply {vdd} (with a ripple source in series, off unless a bench sets it) and from the
-* bench reference {vref} through its 20 kOhm source impedance; the photodiode model
-* on IPD. The ring is kicked by a short current pulse out of stage 1's node (Ikick).
+* channel fixture included by the channel benches
 .include $ROOT/benches/photodiode.sp
 .include $ROOT/analog/pl_channel.spice
 Vdd vdd vdd_rip DC {vdd}

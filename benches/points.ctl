@@ -1,21 +1,4 @@
-* points.ctl: the point loop of the channel benches
-*
-* Included after a .control block that composes, one entry a point: iphs (A), vdds (V, 0
-* keeps the corner's), tempk (kelvin, 0 keeps the corner's), rips (1: ripple on) and ripd
-* (ripple start delay in s), and sets nper, the even number of whole periods to average,
-* tfloor, the earliest time an average may start, and textra, time added to each point's
-* limit. compose reads '-1 -1' as a subtraction, so no entry is negative.
-*
-* Each point is one transient from the kicked operating point. It stops once it has its
-* edges: at every rising edge of FOUT the last nper periods are split in halves, and the
-* point ends when the halves agree within tolhalf for the last two such windows, after
-* at least nskip edges and tfloor. Two windows, because one window centred on a peak
-* of a ringing f has equal halves. The old fixed stop time stays as the limit; a point
-* that reaches it unsettled is printed as such and lumen.post refuses it.
-* Internal step: at most 1/1600 of a nominal period below 1 uA and 1/800 from 1 uA, and
-* at most 10 ns (10 ns x 20 nA / Iph below 20 nA): a longer step can jump a stage's
-* detector and inverters in one step, and a failed Newton step never recovers with the
-* kit's transistor models (doc/failures/channel-timestep-too-small.md).
+* points.ctl: point loop of the channel benches
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,6 +14,8 @@ while k < length(iphs)
     let fnom = 1.5e6
   end
   let tstep = 1 / (fnom * 400)
+  * A longer internal step can jump a stage's detector in one step, and a failed Newton
+  * step never recovers with the kit's models (doc/failures/channel-timestep-too-small.md).
   let tmax = 1 / (fnom * 1600)
   if iph >= 1e-6
     let tmax = 1 / (fnom * 800)
@@ -42,6 +27,8 @@ while k < length(iphs)
   if tmax > tcap
     let tmax = tcap
   end
+  * the old fixed stop time stays as the limit; a point that reaches it unsettled is
+  * printed as such and lumen.post refuses it
   let tsettle = tfloor
   let tlimit = textra + tsettle + (nper + nskip + 8) / (0.75 * fnom)
   let vddp = vddc
@@ -117,6 +104,8 @@ while k < length(iphs)
         if nedge >= need
           let ia = nedge - nper - 2
           if tedge[ia] >= tsettle
+            * the halves of the last two windows of nper periods must agree: one window
+            * centred on a peak of a ringing f has equal halves
             let ok = 1
             let w = 0
             while w < 2

@@ -1,23 +1,4 @@
-* shift: pl_shift, 0..VL to 0..VDD level shifter: delays, duty, supply current, leakage, edge count
-*
-* Stimulus: two ideal complementary pulses 0..VL (VL = {vref}, ideal) with 2 ns edges,
-* each through a small inverter on VL (sg13_lv), give INP and INN as the ring's output
-* inverters would. INP's duty is 50 % at VL/2. VDD = {vdd} (ideal); OUT carries 20 fF.
-* Figures:
-*   tpd_rise_ns, tpd_fall_ns  INP crossing VL/2 to OUT crossing VDD/2, at 1 MHz, in the
-*                             first period after NSET settled ones
-*   duty_err_pct              OUT duty minus INP duty at 1 MHz, in %, each the mean of
-*                             its comparator (VDD/2, VL/2) over NMEAS whole periods
-*   ivdd_ua_1m                mean current from VDD at 1 MHz over the same NMEAS periods
-*   ileak_na                  static current from VDD with INP held low and held high
-*                             (a transient: NLK periods of 1 us settle, NLK are averaged),
-*                             the larger of the two
-*   edges_ok                  1 when OUT has as many rising edges as INP (and INP as many
-*                             as the stimulus holds) over NMEAS counted periods at 10 kHz,
-*                             1 MHz and 1.5 MHz (overload); otherwise ERROR lines
-* Limits by count: every run settles NSET periods, then counts NMEAS whole periods in a
-* window that starts a quarter period after a period boundary (INP low there).
-* A measure that fails leaves its figure out and prints ERROR.
+shift: pl_shift delays, duty, supply current, leakage and edge count
 
 Vdd vdd 0 dc {vdd}
 Vvl vl  0 dc {vref}

@@ -1,11 +1,4 @@
-* typ: the whole channel at the typical corner with pl_counter co-simulated
-* (ngspice d_cosim, Icarus), the photocurrent stepped from 20 nA to 2 uA. The
-* stimulus (benches/typ_stim.sp) and the read-out times come from the plan in
-* lumen/typ.py. The counter runs inside tb/pl_counter_typ.sv, which makes the
-* 8 MHz clock and prints each step's count, overflow and valid as `name = number`
-* lines: no clock edge and no count bit crosses to the analog side. lumen.typ post
-* reads those lines and FOUT, prints each step's Iph, f, count and the count
-* expected from f and the gate, and writes typ.png.
+* typ: the whole channel at tt, photocurrent stepped 20 nA..2 uA, pl_counter co-simulated
 .include $ROOT/benches/photodiode.sp
 .include $ROOT/analog/pl_channel.spice
 .include $ROOT/benches/typ_stim.sp

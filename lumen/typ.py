@@ -30,12 +30,13 @@ from .edges import rising_edges
 from .fit import inl_pct, residuals_pct
 from .spice import check_log, one_figure, parse_figures, read_wrdata
 
-F_CLK = 8e6                 # counter clock, the slowest the architecture allows
+F_CLK = 32e6                # counter clock, the fastest pl_counter is built for: the
+                            # short gates keep the high-current steps cheap
 T_CLK = 1.0 / F_CLK
 CLK_DELAY = 10e-9           # first clock edge
 RESET_S = 1e-6              # rst_n low until then
-STEPS = [                   # (photocurrent A, gate_sel): about five counts or more a gate,
-    (20e-9, 2), (92.83e-9, 1),  # four decades' worth of steps in one transient of ~1.5 ms
+STEPS = [                   # (photocurrent A, gate_sel): five counts or more a gate in
+    (20e-9, 4), (92.83e-9, 2),  # one transient of about 0.8 ms
     (430.9e-9, 0), (2e-6, 0),
 ]
 HZ_PER_A = 5e11             # nominal transfer: 1 MHz at 2 uA
@@ -43,9 +44,9 @@ SETTLE_PERIODS = 1         # the ring follows its input current at once; the loo
 MIN_SETTLE_S = 16e-6        # 5 time constants of the VL loop at light load (as points.ctl)
 READ_CLOCKS = 8
 RAMP_S = 1e-6               # photocurrent step ramp
-# internal step limit of the transient: the channel's transients need a few ns at most
-# (doc/failures/channel-timestep-too-small.md)
-TMAX_S = 5e-9
+# internal step limit of the transient: 1/100 of the ring's period at 2 uA, the cap that
+# points.ctl uses below 1 uA (doc/failures/channel-timestep-too-small.md)
+TMAX_S = 10e-9
 # the read-out lines that tb/pl_counter_typ.sv prints for each step
 READOUT = ("count", "ovf", "valid", "gate_sel", "read_ns")
 _READOUT_LINE = re.compile(r"^\s*(" + "|".join(READOUT) + r")_(\d+)\s*=\s*(\S+)\s*$")

@@ -1,25 +1,8 @@
-// pl_counter: gated edge counter for pace-lumen's pulse train.
-//
-// One clock domain (clk, 8..32 MHz). FOUT (fin) is asynchronous to clk: it passes a
-// two-flop synchroniser and a rising-edge detector, and the rising edges of the
-// synchronised signal are counted inside a gate of 2^(gate_sel + 10) clk cycles.
-//
-// start: a rising edge of start (start is synchronous to clk; the edge is the
-//   cycle in which start is 1 after a cycle at 0) always aborts any open gate,
-//   clears count, overflow and valid, latches gate_sel and opens a new gate.
-//   A start held high opens one gate only: the gate closes on its own and no
-//   further gate opens until start has been low for a cycle.
-// gate: the N = 2^(gate_sel + 10) clk cycles that follow the start edge. A rising
-//   edge of the synchronised fin seen in one of those cycles counts.
-// count: saturates at 16'hFFFF, which also sets overflow.
-// overflow: also set when a phase (high or low) of the synchronised fin lasts
-//   a single clk cycle while the gate is open: fin is then too fast for two
-//   samples a phase, so edges may have been lost (aliasing).
-// valid: rises when the gate closes, also with no edges at all (dark input).
-// After reset the synchroniser holds no samples of fin yet: a step seen through
-// reset values is no edge and no phase, so a start right after reset counts only
-// what fin really did.
-// count, overflow and valid hold until the next start edge or reset.
+// pl_counter counts the rising edges of FOUT (fin) in a gate of 2^(gate_sel + 10)
+// clk cycles. fin passes a two-flop synchroniser, and a rising edge of start always
+// aborts an open gate, clears the result and opens a new one. count saturates at
+// 16'hFFFF, and overflow also flags a synchronised phase of a single cycle, where
+// edges may have been lost. The README's counter section gives the timing in full.
 `timescale 1ns / 1ps
 module pl_counter (
     input  logic        clk,

@@ -21,7 +21,7 @@ module pl_counter_typ (
     input logic [3:0] gate_sel
 );
   localparam realtime CLK_DELAY_NS = 10.0;  // first rising clk edge (CLK_DELAY)
-  localparam realtime CLK_HALF_NS = 62.5;   // 8 MHz (F_CLK)
+  localparam realtime CLK_HALF_NS = 15.625; // 32 MHz (F_CLK)
   localparam int READ_CLOCKS = 8;           // read-out after the gate closes
 
   logic        clk = 1'b0;

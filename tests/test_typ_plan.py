@@ -162,8 +162,10 @@ def test_count_error_known_answer(tmp_path, monkeypatch, capsys):
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
     fout = 1.2 * np.clip(0.5 + 8 * np.sin(2 * np.pi * (phase - 0.2)), 0.0, 1.0)
     np.savetxt(tmp_path / "typ.dat", np.column_stack([t, fout]), header="time v(fout)", comments="")
-    # expected counts: 1 MHz and 0.5 MHz over 1024 clocks of 8 MHz, 128 and 64
-    counts = [130, 63]
+    # counts 2 above and 1 below f times the gate of 1024 clocks
+    expected = [1e6 * 1024 / typ.F_CLK, 5e5 * 1024 / typ.F_CLK]
+    counts = [round(expected[0]) + 2, round(expected[1]) - 1]
+    assert counts[0] - expected[0] == pytest.approx(2.0) and counts[1] - expected[1] == pytest.approx(-1.0)
     log = ["vdd_v = 1.2"]
     for k, ((_, g, _ts, _tst, _to, _tc, t_read), c) in enumerate(zip(rows, counts)):
         log += [f"count_{k} = {c}", f"ovf_{k} = 0", f"valid_{k} = 1", f"gate_sel_{k} = {g}",
