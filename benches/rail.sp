@@ -1,24 +1,16 @@
-* rail: pl_rail operating point, regulation and VDD-ripple rejection (review findings R4, R7)
-*
-* DC: VL at 1 and 40 uA load (ideal sinks), load and line regulation, VA, the
-* saturation margins of the pass devices, of M1 and of the devices on the pass gate G,
-* IB_REF (current in the NB diode) and the quiescent current of pl_rail from VDD.
-* Ripple: VDD carries a 60 mV p-p, 2 MHz square wave with 1 ns edges. VL ripple p-p
-* and the shift of VL's mean (ripple against no ripple) at VL loads of 2, 6 and
-* 20 uA (the ring at 20 nA, 200 nA, 2 uA input), with VA loaded by what the amplifier
-* draws there (6 x (Ib + Iph): 0.4, 1.5, 12 uA). Each transient settles for NSET whole
-* ripple periods, then averages over NMEAS whole periods between counted rising edges
-* of VDD; the deck quits with an error when an edge or a measure is missing.
+* rail: pl_rail operating point, regulation, VDD ripple, load steps and gate slew
 .param nset = 40
 .param nmeas = 10
 .param tper = 500n
+.param t1 = 2u tr = 1u th = 15u
+.param vlo = 1u vhi = 20u alo = 10u ahi = 10u
 
 Vdd vdd 0 dc {vdd} pulse({vdd-0.03} {vdd+0.03} 0 1n 1n {tper/2-1n} {tper})
 Vref vref_src 0 {vref}
 Rref vref_src vref 20k
 Xdut vdd 0 vref vl va nb pl_rail
-Iload vl 0 dc 1u
-Iva va 0 dc 1u
+Iload vl 0 dc 1u pwl(0 {vlo} {t1} {vlo} {t1+tr} {vhi} {t1+tr+th} {vhi} {t1+2*tr+th} {vlo})
+Iva va 0 dc 1u pwl(0 {alo} {t1} {alo} {t1+tr} {ahi} {t1+tr+th} {ahi} {t1+2*tr+th} {alo})
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(vl) v(va) i(Vdd) v(vref_src) v(xdut.g) v(xdut.ga) v(xdut.vg1)
@@ -27,7 +19,7 @@ Iva va 0 dc 1u
 set noaskquit
 
 * ---------- DC ----------
-* every figure is copied into a shell variable at once: vectors belong to their plot
+* figures are copied into shell variables at once: vectors belong to their plot
 alter Iload dc = 1u
 alter Iva dc = 1u
 op
@@ -51,6 +43,10 @@ let x = @n.xdut.xmng.nsg13_lv_nmos[vsat]*1000
 set gk1 = $&x
 let x = v(xdut.g)
 set g1 = $&x
+let x = @n.xdut.xm1.nsg13_lv_pmos[ids]*1e6
+set i1q = $&x
+let x = @n.xdut.xm1a.nsg13_lv_pmos[ids]*1e6
+set i1aq = $&x
 
 alter Iload dc = 40u
 alter Iva dc = 20u
@@ -68,9 +64,17 @@ set gs40 = $&x
 let x = @n.xdut.xmng.nsg13_lv_nmos[vsat]*1000
 set gk40 = $&x
 let x = @n.xdut.xmpa.nsg13_lv_pmos[vsat]*1000
-set pam = $&x
+set pam20 = $&x
 let x = v(xdut.g)
 set g40 = $&x
+
+* VA at its heaviest load (pl_amp holding the photodiode at 100 uA)
+alter Iva dc = 120u
+op
+let x = v(va)
+set va120 = $&x
+let x = @n.xdut.xmpa.nsg13_lv_pmos[vsat]*1000
+set pam120 = $&x
 
 alter Iload dc = 20u
 alter Iva dc = 10u
@@ -100,6 +104,8 @@ if e2 > e1
   let vl_err = e2
 end
 let load_reg = abs($vl40 - $vl1)*1000
+let vamin = min(min($va01, $va10), min($va20, $va120))
+let vamax = max(max($va01, $va10), max($va20, $va120))
 
 echo "vl_1u = $vl1"
 echo "vl_40u = $vl40"
@@ -109,6 +115,9 @@ echo "line_reg_mv = $linereg"
 echo "va_v = $va10"
 echo "va_v_0u1 = $va01"
 echo "va_v_20u = $va20"
+echo "va_v_120u = $va120"
+echo "va_min_v = $&vamin"
+echo "va_max_v = $&vamax"
 echo "pass_margin_mv_1u = $pm1"
 echo "pass_margin_mv_40u = $pm40"
 echo "m1_margin_mv_1u = $mm1"
@@ -117,9 +126,12 @@ echo "g_src_margin_mv_1u = $gs1"
 echo "g_src_margin_mv_40u = $gs40"
 echo "g_sink_margin_mv_1u = $gk1"
 echo "g_sink_margin_mv_40u = $gk40"
-echo "va_pass_margin_mv_20u = $pam"
+echo "va_pass_margin_mv_20u = $pam20"
+echo "va_pass_margin_mv_120u = $pam120"
 echo "g_v_1u = $g1"
 echo "g_v_40u = $g40"
+echo "i1_ua = $i1q"
+echo "i1a_ua = $i1aq"
 echo "ib_ref_na = $ibr"
 echo "iq_ua = $iqv"
 
@@ -151,8 +163,11 @@ set i2s = $&x
 set nmeass = $&nmeasv
 set k = 1
 repeat 3
-  alter Iload dc = $ilist[$k]
-  alter Iva dc = $alist[$k]
+  alterparam vlo = $ilist[$k]
+  alterparam vhi = $ilist[$k]
+  alterparam alo = $alist[$k]
+  alterparam ahi = $alist[$k]
+  reset
   * with ripple
   alter @Vdd[pulse] = [ $vdd_lo $vdd_hi 0 1n 1n $pws $tpers ]
   tran $dts $tstops 0 2n
@@ -208,6 +223,190 @@ repeat 3
     echo "vl_mean_shift_mv_20u = $sh"
     echo "va_ripple_pp_mv_20u = $rpa"
   end
+  let x = $k + 1
+  set k = $&x
+end
+
+* ---------- load steps ----------
+* (every reset restores the ripple on VDD, so each transient below switches it off)
+* Each rail in turn: 1 -> 20 uA over 1 us, held 15 us (three times the 5 us limit),
+* back to 1 uA over 1 us, held 15 us; the other rail at 10 uA.
+* dip: largest excursion from the value just before the ramp. Recovery: from the
+* ramp's start until the rail stays within 2 mV of the operating point at the new
+* load. The hold must end settled (within 0.5 mV of that operating point) and the
+* rail must be back inside 2 mV before the last 5 us of the hold, else ERROR.
+let t1v = 2u
+let trv = 1u
+let thv = 15u
+let dstep = 5n
+let tend = t1v + 2*trv + 2*thv
+set stend = $&tend
+let i1 = floor(t1v/dstep + 0.5)
+let i2 = floor((t1v + trv + thv)/dstep + 0.5)
+let ilast = floor(tend/dstep + 0.5)
+let imax = floor((thv + trv - 5u)/dstep + 0.5)
+set si1 = $&i1
+set si2 = $&i2
+set silast = $&ilast
+set simax = $&imax
+set sdstep = $&dstep
+let x = i2 - i1
+set sd21 = $&x
+let x = ilast - i2
+set sdl2 = $&x
+let x = i2 - 200
+set si2m = $&x
+let x = ilast - 200
+set silm = $&x
+set k = 1
+repeat 2
+  if $k = 1
+    set node = vl
+    set gnode = xdut.g
+    alterparam vlo = 1u
+    alterparam vhi = 20u
+    alterparam alo = 10u
+    alterparam ahi = 10u
+    set opsrc = Iload
+  else
+    set node = va
+    set gnode = xdut.ga
+    alterparam vlo = 10u
+    alterparam vhi = 10u
+    alterparam alo = 1u
+    alterparam ahi = 20u
+    set opsrc = Iva
+  end
+  reset
+  alter @Vdd[pulse] = [ $vdd_mid $vdd_mid 0 1n 1n $pws $tpers ]
+  alter Iload dc = 10u
+  alter Iva dc = 10u
+  alter $opsrc dc = 20u
+  op
+  let x = v($node)
+  set fhi = $&x
+  alter $opsrc dc = 1u
+  op
+  let x = v($node)
+  set flo = $&x
+  tran 5n $stend 0 10n
+  linearize v($node)
+  let vv = v($node)
+  let n = length(vv)
+  if n < $silast + 1
+    echo "ERROR: the step transient stopped early"
+    quit 1
+  end
+  let ix = vector(n)
+  let w = vv[$si1,$si2]
+  let w2 = vv[$si2,$silast]
+  let dipu = max(vecmax(w) - vv[$si1], vv[$si1] - vecmin(w))*1000
+  let dipd = max(vecmax(w2) - vv[$si2], vv[$si2] - vecmin(w2))*1000
+  let e = abs(w - $fhi) gt 2m
+  let lastu = vecmax(e*ix[0,$sd21])
+  let e2 = abs(w2 - $flo) gt 2m
+  let lastd = vecmax(e2*ix[0,$sdl2])
+  let setu = abs(mean(vv[$si2m,$si2]) - $fhi)
+  let setd = abs(mean(vv[$silm,$silast]) - $flo)
+  let x = lastu*$sdstep*1e6
+  set l1 = $&x
+  let x = lastd*$sdstep*1e6
+  set l2 = $&x
+  let x = setu*1000
+  set s1 = $&x
+  let x = setd*1000
+  set s2 = $&x
+  echo "info: $node last outside 2 mV at $l1 and $l2 us, end offsets $s1 and $s2 mV"
+  if (lastu > $simax) or (lastd > $simax) or (setu > 0.5m) or (setd > 0.5m)
+    echo "ERROR: $node does not settle within its hold after a load step"
+    quit 1
+  end
+  let recu = (lastu + 1)*$sdstep*1e6
+  let recd = (lastd + 1)*$sdstep*1e6
+  let dip = max(dipu, dipd)
+  let rec = max(recu, recd)
+  if $k = 1
+    echo "vl_dip_up_mv = $&dipu"
+    echo "vl_dip_dn_mv = $&dipd"
+    echo "vl_rec_up_us = $&recu"
+    echo "vl_rec_dn_us = $&recd"
+    echo "vl_dip_mv = $&dip"
+    echo "vl_rec_us = $&rec"
+  else
+    echo "va_dip_up_mv = $&dipu"
+    echo "va_dip_dn_mv = $&dipd"
+    echo "va_rec_up_us = $&recu"
+    echo "va_rec_dn_us = $&recd"
+    echo "va_dip_mv = $&dip"
+    echo "va_rec_us = $&rec"
+  end
+  let x = $k + 1
+  set k = $&x
+end
+
+* ---------- gate slew ----------
+* The heaviest step each rail sees, in 10 ns, each way (VL 1 <-> 40 uA, VA 1 <-> 120 uA,
+* the other rail at 10 uA): the fastest change of the pass gate over any 100 ns,
+* falling on the way up and rising on the way down; the figure is the lesser.
+let ts1 = 2u
+let tsh = 8u
+let tsend = ts1 + 2*tsh
+set stsend = $&tsend
+let x = floor(tsend/5n + 0.5)
+set snslew = $&x
+let x = floor(ts1/5n + 0.5)
+set sj1 = $&x
+let x = floor((ts1 + tsh)/5n + 0.5)
+set sj2 = $&x
+let x = floor((ts1 + tsh)/5n + 0.5) - 20
+set sj2m = $&x
+let x = floor(ts1/5n + 0.5) + 20
+set sj1p = $&x
+let x = floor((ts1 + tsh)/5n + 0.5) + 20
+set sj2p = $&x
+set k = 1
+repeat 2
+  if $k = 1
+    set gnode = xdut.g
+    alterparam vlo = 1u
+    alterparam vhi = 40u
+    alterparam alo = 10u
+    alterparam ahi = 10u
+  else
+    set gnode = xdut.ga
+    alterparam vlo = 10u
+    alterparam vhi = 10u
+    alterparam alo = 1u
+    alterparam ahi = 120u
+  end
+  alterparam tr = 10n
+  alterparam th = 8u
+  reset
+  alter @Vdd[pulse] = [ $vdd_mid $vdd_mid 0 1n 1n $pws $tpers ]
+  tran 5n $stsend 0 10n
+  linearize v($gnode)
+  let gg = v($gnode)
+  let n = length(gg)
+  if n < $snslew + 1
+    echo "ERROR: the slew transient stopped early"
+    quit 1
+  end
+  let gdn = (gg[$sj1,$sj2m] - gg[$sj1p,$sj2])/100n/1e6
+  let gup = (gg[$sj2p,n-1] - gg[$sj2,n-21])/100n/1e6
+  let sdn = vecmax(gdn)
+  let sup = vecmax(gup)
+  let sl = min(sdn, sup)
+  if $k = 1
+    echo "g_slew_dn_vus = $&sdn"
+    echo "g_slew_up_vus = $&sup"
+    echo "g_slew_vus = $&sl"
+  else
+    echo "ga_slew_dn_vus = $&sdn"
+    echo "ga_slew_up_vus = $&sup"
+    echo "ga_slew_vus = $&sl"
+  end
+  alterparam tr = 1u
+  alterparam th = 15u
   let x = $k + 1
   set k = $&x
 end

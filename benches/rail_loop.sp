@@ -25,7 +25,7 @@ Cbrka xdut.na1 0 1e-20
 .control
 set noaskquit
 set pmlist = ( 1u 40u )
-set valist = ( 0.1u 20u )
+set valist = ( 0.1u 20u 120u )
 set k = 1
 repeat 2
   alter Iload dc = $pmlist[$k]
@@ -76,7 +76,7 @@ end
 alter Cbrk capacitance = 1e-20
 alter Iload dc = 20u
 set k = 1
-repeat 2
+repeat 3
   alter Iva dc = $valist[$k]
   alter @Iinj[acmag] = 0
   alter @Iinja[acmag] = 1
@@ -108,9 +108,14 @@ repeat 2
   if $k = 1
     echo "pm_deg_va_0u1 = $&pm"
     echo "fc_khz_va_0u1 = $&fc"
-  else
+  end
+  if $k = 2
     echo "pm_deg_va_20u = $&pm"
     echo "fc_khz_va_20u = $&fc"
+  end
+  if $k = 3
+    echo "pm_deg_va_120u = $&pm"
+    echo "fc_khz_va_120u = $&fc"
   end
   let x = $k + 1
   set k = $&x
