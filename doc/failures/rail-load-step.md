@@ -3,9 +3,10 @@
 Rows rail_vl_dip, rail_vl_rec, rail_va_dip and rail_va_rec (1 -> 20 -> 1 uA over
 1 us: dip at most 100 mV, back within 2 mV in at most 5 us) are met at tt for VL and
 missed elsewhere. At ss_hot the rail bench stops with "ERROR: va does not settle
-within its hold after a load step" (VA still moves more than 0.5 mV in the last
-microsecond of a 30 us hold), which voids every rail row at ss_hot although the DC
-figures it printed before are inside their limits.
+within its hold after a load step": after the 1 -> 20 uA ramp VA still swings 332 mV
+in the last microsecond of the 30 us hold, a limit cycle of the GA boosts at 20 uA.
+That voids every rail row at ss_hot, although the DC figures it printed before are
+inside their limits.
 
 ## Cause
 
