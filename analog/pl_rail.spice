@@ -24,7 +24,8 @@ XMN2 P1  N1  VSS VSS sg13_lv_nmos w=1u l=2u ng=1       $ I1/10
 XMP1 P1  P1  VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 XMP2 G   P1  VDD VDD sg13_lv_pmos w=1u l=2u ng=1       $ I1/60 onto G: the loop's fold ratio
 XMNG G   NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1       $ one unit: I1 = 60 units
-XCG  G   VDD cap_cmim w=45u l=45u                      $ 3 pF to VDD: dominant pole, holds Vsg(MP) under ripple
+XCG  GZ  VDD cap_cmim w=45u l=45u                      $ 3 pF to VDD: dominant pole, holds Vsg(MP) under ripple
+XRZ  G   GZ  VSS rhigh w=0.5u l=10u                  $ 30 kOhm: proportional path of the gate drive (zero with XCG)
 XCL1 VL  VSS cap_cmim w=67u l=67u                      $ 3 x 6.7 pF: sets the dip of a load step
 XCL2 VL  VSS cap_cmim w=67u l=67u
 XCL3 VL  VSS cap_cmim w=67u l=67u
@@ -82,7 +83,8 @@ XMNA2 PA1 NA1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1      $ I1A/10
 XMPA1 PA1 PA1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMPA2 GA  PA1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1      $ I1A/40 onto GA
 XMNGA GA  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1      $ one unit: I1A = 40 units
-XCGA GA  VDD cap_cmim w=52u l=52u                      $ 4 pF to VDD besides the pass device's own gate
+XCGA GAZ VDD cap_cmim w=52u l=52u                      $ 4 pF to VDD besides the pass device's own gate
+XRZA GA GAZ VSS rhigh w=0.5u l=6.8u   $ 20 kOhm: proportional path of the gate drive (zero with XCGA)
 XCA1 VA  VSS cap_cmim w=58u l=58u                      $ 2 x 5 pF decoupling
 XCA2 VA  VSS cap_cmim w=58u l=58u
 CWGA GA  VSS 5f
