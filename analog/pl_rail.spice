@@ -22,8 +22,9 @@ XM1  N1  VG1 VL  VL  sg13_lv_pmos w=20u l=1u ng=2      $ follower at 60 units, w
 XMN1 N1  N1  VSS VSS sg13_lv_nmos w=10u l=2u ng=2      $ diode of I1
 XMN2 P1  N1  VSS VSS sg13_lv_nmos w=1u l=2u ng=1       $ I1/10
 XMP1 P1  P1  VDD VDD sg13_lv_pmos w=6u l=2u ng=1
-XMP2 G   P1  VDD VDD sg13_lv_pmos w=1u l=2u ng=1       $ I1/60 onto G: the loop's fold ratio
-XMNG G   NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1       $ one unit: I1 = 60 units
+XMP2 G   P1  VDD VDD sg13_lv_pmos w=2u l=2u ng=1       $ I1/30 onto G: the loop's fold ratio
+XMNG G   NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1       $ two units: I1 = 60 units
+XMNG2 G  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XCG  GZ  VDD cap_cmim w=45u l=45u                      $ 3 pF to VDD: dominant pole, holds Vsg(MP) under ripple
 XRZ  G   GZ  VSS rhigh w=0.5u l=10u                  $ 30 kOhm: proportional path of the gate drive (zero with XCG)
 XCL1 VL  VSS cap_cmim w=67u l=67u                      $ 3 x 6.7 pF: sets the dip of a load step
@@ -81,8 +82,9 @@ XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=4u l=1u ng=1      $ follower at 40 units; i
 XMNA1 NA1 NA1 VSS VSS sg13_lv_nmos w=10u l=2u ng=2     $ diode of I1A
 XMNA2 PA1 NA1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1      $ I1A/10
 XMPA1 PA1 PA1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMPA2 GA  PA1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1      $ I1A/40 onto GA
-XMNGA GA  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1      $ one unit: I1A = 40 units
+XMPA2 GA  PA1 VDD VDD sg13_lv_pmos w=2u l=2u ng=1      $ I1A/20 onto GA
+XMNGA GA  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1      $ two units: I1A = 40 units
+XMNGA2 GA NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XCGA GAZ VDD cap_cmim w=52u l=52u                      $ 4 pF to VDD besides the pass device's own gate
 XRZA GA GAZ VSS rhigh w=0.5u l=6.8u   $ 20 kOhm: proportional path of the gate drive (zero with XCGA)
 XCA1 VA  VSS cap_cmim w=58u l=58u                      $ 2 x 5 pF decoupling
