@@ -33,3 +33,41 @@ from 1/30 to 1/60 (I1 from 30 to 60 units), which keeps the loop's crossover.
 
 settles after both ramps (vl_rec_up_us, vl_rec_dn_us in the report's table); no
 oscillation at any corner in the rail bench.
+
+# VA boosts: limit cycle at heavy load
+
+## Seen
+
+rail_hold steps VA through 0.1 .. 120 uA in 10 ns and requires VA to hold still at
+the end of each 40 us hold. These changes left VA in a relaxation oscillation of
+about 1.6 MHz and 0.4 to 0.6 V peak-to-peak at 50 uA, after the 120 -> 50 uA step:
+
+| change | run | va_hold_pp_mv |
+|---|---|---|
+| XRZA halved to 10 kOhm, down reference six units (XAD1) | rail_hold, tt | 384 |
+| pass w=600u l=0.5u, XCGA 2 pF | hold (scratch copy of rail_hold), tt | 536 |
+| pass w=600u l=0.5u, down reference six units, up reference six units | hold, tt | 461 |
+| as above with XRZA 40 kOhm, up reference eight units, XM1A w=5u | hold, tt | 478 |
+
+## Cause
+
+A waveform of the 120 -> 50 uA step (scratch deck) shows both boosts firing in turn.
+The up boost copies the whole excess of I1A, which grows without bound while VA is
+high, so it drove up to tens of microamperes into GA, and XRZA turns that into an
+immediate step of GA. VA then fell below the down threshold, the down boost fired,
+and so on. The window between the down threshold (about half the rest current) and
+the up threshold (1.1 to 1.5 times the rest current) was too narrow for a relay with
+that much gain.
+
+## Fix
+
+XAUL caps the up comparator's copy of I1A at 16 units, so the up boost can never
+exceed about 160 units. With it, the up reference stays at eight units, which puts
+the up threshold at 1.5 to 2 times the rest current. Seven units and XCGA at 3 pF
+both brought the limit cycle back, at tt and at ss_cold.
+
+## Shown fixed
+
+    signoff sim signoff/pace_lumen.toml rail_hold --corner C
+
+va_hold_pp_mv below 0.001 mV at every corner (report's table).

@@ -1,31 +1,42 @@
 # Rail load steps: dip and recovery
 
 Rows rail_vl_dip, rail_vl_rec, rail_va_dip and rail_va_rec (1 -> 20 -> 1 uA over
-1 us: dip at most 100 mV, back within 2 mV in at most 5 us) are met at tt for VL and
-missed elsewhere. At ss_hot the rail bench stops with "ERROR: va does not settle
-within its hold after a load step": after the 1 -> 20 uA ramp VA still swings 332 mV
-in the last microsecond of the 30 us hold, a limit cycle of the GA boosts at 20 uA.
-That voids every rail row at ss_hot, although the DC figures it printed before are
-inside their limits.
+1 us: dip at most 100 mV, back within 2 mV in at most 5 us). On the current netlist
+the VL dips and the VA recoveries are met except at ss_hot, while VL's recovery after
+the 20 -> 1 uA ramp is missed at four corners and VA's dip after the same ramp at
+ss_hot:
+
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| vl_dip_up_mv / vl_dip_dn_mv | 53.8 / 57.5 | 36.8 / 52.6 | 92.2 / 56.2 | 68.5 / 75.3 | 40.3 / 34.1 |
+| vl_rec_up_us / vl_rec_dn_us | 2.71 / 6.78 | 4.55 / 8.22 | 5.32 / 4.20 | 6.32 / 10.10 | 2.75 / 4.23 |
+| va_dip_up_mv / va_dip_dn_mv | 68.1 / 86.5 | 93.4 / 67.3 | 77.5 / 79.5 | 94.0 / 110.6 | 49.7 / 50.1 |
+| va_rec_up_us / va_rec_dn_us | 1.86 / 3.73 | 2.58 / 4.10 | 1.61 / 3.06 | 2.79 / 5.18 | 1.59 / 2.39 |
+
+(`signoff sim signoff/pace_lumen.toml rail --corner C`, netlist of the commit that
+carries this note.)
 
 ## Cause
 
-The dip is set by the time the boost needs to start: the down boost acts once I1
-falls below half its rest value (VL about 24 mV low) and VL keeps falling while G
-slews at 0.5..1 V/us. Below that error only the linear loop acts, whose crossover at
-1 uA load is 40..110 kHz, and the trim integrator (crossover 40..185 kHz) winds up
-during the dip and unwinds afterwards. Thresholds closer to the rest current turn the
-boosts on at rest at ff_hot (doc/failures/rail-boost-leakage.md), because the fold's
-ratio errors move I1 by up to 30 % over the corners. VA's loop at ss_hot crosses at
-24 kHz at 0.1 uA (pass gate GA carries the 1200 um gate of the 120 uA pass device).
+VL: after the 20 -> 1 uA ramp VL stays 10 to 55 mV high for about 2 us. I1 stays
+below the up boost's threshold (140 units) for most of that time, so G rises at the
+class-A rate and the hold devices, which copy the up boost's excess, carry almost
+nothing. The trim slews VG1 down at its full rate (one unit into 2 pF, about
+26 mV/us) and winds up by 17 mV at tt. VL then undershoots by 8 mV and returns with
+the trim's time constant of about 2 us. At ss_hot the same happens on both ramps.
+
+VA: the down boost acts once I1A falls to about half its rest current, and the up
+boost once it rises to 1.5 to 2 times. A narrower window puts VA in a limit cycle at
+heavy load (doc/failures/rail-boost-limit-cycle.md), so at ss_hot VA still overshoots
+by 110 mV after the 20 -> 1 uA ramp before the up boost pulls GA back.
 
 ## Attempts
 
-Scratch runs: `signoff sim build/dev/x.toml step --corner C --out build/dev/step_C`
-(build/dev/step.sp, the same steps as the rail bench); final runs: `signoff sim
-signoff/pace_lumen.toml rail --corner C`.
+Runs 1 to 7 came before the boosts had their current thresholds; runs from 8 on are
+scratch decks with the rail bench's own steps (`signoff sim build/dev/dev.toml step`,
+figures up / down) unless the rail bench is named.
 
-| attempt | change | run | VL dip up / down (mV), recovery (us) | VA dip (mV) |
+| attempt | change | run | VL dip (mV), recovery (us) | VA dip (mV), recovery (us) |
 |---|---|---|---|---|
 | 1 | first-cut loops, switched boosts of 40 units | step, tt | limit cycle, VL 0.586..0.899 V | - |
 | 2 | half of VL's 13.5 pF to N1 (lead on I1), rectified boosts | step, tt | 110 / 153 | - |
@@ -34,13 +45,29 @@ signoff/pace_lumen.toml rail --corner C`.
 | 5 | thresholds 0.5 and 2 I1, M1 w=20u (kept for VL) | step, tt / ff_hot | 87 / 68, 6.1 / 1.5; 132 / 64 at ff_hot | 369 |
 | 6 | VA pass w=1200u l=1u, VA fold 1/40, VA 10 pF (kept) | step, tt / ff_hot | - | 121 / 79; 181 / 75 at ff_hot |
 | 7 | GA 1 pF, GA boosts doubled | step, tt | - | 467 / 588 (limit cycle), reverted |
+| 8 | netlist of commit 98e0e8a | rail, tt / ss_cold / ff_hot | 67.4, 54.1, 106.7; 5.69, 7.95, 6.38 | 116.7, 102.0, 152.0; 4.58, 2.75, 5.65 |
+| 9 | XRZA 10 kOhm, VA down reference six units | rail_hold, tt | - | limit cycle, 384 mV, dropped |
+| 10 | VA pass w=600u l=0.5u (kept) | tt / ss_hot / ff_hot | - | 106.2, 137.2, 126.7 |
+| 11 | XCGA 2 pF | tt / ss_hot / ff_hot | - | 101.3, 132.9, 114.9; limit cycle in hold, reverted |
+| 12 | XRZA 40 kOhm (kept) | tt / ss_hot / ff_hot | - | 103.0, 133.1, 118.4 |
+| 13 | I1A doubled (fold 1/40) | tt / ss_hot / ff_hot | - | 103.1, 128.0, 118.7, reverted |
+| 14 | VA decoupling 15 pF | tt / ss_hot / ff_hot | - | 100.9, 127.5, 117.5, reverted |
+| 15 | VA down reference six units, up reference eight (kept) | tt / ss_hot | - | 72.7 / 87.3, 96.7 / 105.4 |
+| 16 | up copy capped at 16 units, XM1A w=5u (kept) | rail, ss_hot | - | 94.0 / 110.6, 2.79 / 5.18 |
+| 17 | XCGA 3 pF; up reference seven units; cap at 12 units | ss_hot | - | 107.9, 97.6, 103.2 down; limit cycles at tt or ss_cold, reverted |
+| 18 | trim hold limited to one unit | tt / ff_hot | 4.13 / 6.33; 3.92 / 6.13 | - |
+| 19 | trim pair in strong inversion (w=0.15u l=20u) | tt / ss_hot / ff_hot | 2.71 / 3.31; 3.51 / 5.06; 7.23 / 10.38, and VL 11 mV low at ff_hot, reverted | - |
+| 20 | fold mirrors on equal fingers, thresholds at 0.6 and 1.6 of rest | tt / ff_hot | 85.0 / 41.9, 4.67 / 7.71; 142.8 at ff_hot, a boost on at rest, reverted | VA limit cycle at ss, reverted |
+| 21 | VL comparator copies on 1 um fingers, up reference 14 units (kept) | rail, ff_hot | dip 106.7 -> 92.2 | - |
+| 22 | trim frozen while a boost acts (tail switch, then inputs switched to VREF) | tt / ss_hot | 1.77 / 6.52; 5.79 / 9.90; the operating point at ss_cold lands at VL = 0.61 V, reverted | - |
 
-Best figures (rail, final netlist): VL dip 84.7 mV and recovery 5.76 us at tt, 126.9 mV
-and 6.73 us at ff_hot; VA dip 124.5 mV at tt, 164.7 mV at ff_hot, recovery 6.9 us at
-ss_cold; ss_hot not measured (VA does not settle in the hold).
+Best figures: rail_vl_rec 4.20 us at ff_hot, 6.78 us at tt and 10.10 us at ss_hot;
+rail_va_dip 110.6 mV and rail_va_rec 5.18 us at ss_hot (rail, current netlist).
 
 ## Next
 
-A trim held by a slower integrator whose start-up ramp is kept by a coarse preset of
-VG1, and a VA pass gate whose capacitance does not grow with the pass device (a
-cascaded gate driver) are the two changes left; neither was tried.
+A hold that acts on any change of I1 by more than about a quarter, measured against a
+slow copy of I1 itself (a mirror whose gate is filtered over about 10 us), would keep
+the trim still through the whole transient without depending on the fold's ratio
+errors. Neither it nor a VA up boost with a proportional region below its threshold
+has been tried.
