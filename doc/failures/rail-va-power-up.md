@@ -24,7 +24,16 @@ VA climbs to 1.30 V. The up boost's copy is capped by XAUL, whose gate is NB, an
 is itself still coming up. With XAUL's gate on VDD the spike was 159 mV at ff_cold,
 so the cap adds to it but does not make it.
 
-## Fix
+## Attempts
 
-None yet. A down boost that is held off until VL is up (its reference taken through
-a device gated by VL) would remove it. Not tried.
+Holding the down boost off until VL passes about 0.3 V (a device shorting DA while a
+node pulled down by VL is high) moved the spike to the moment VL reaches 0.43 V, and
+it was no smaller: va_overshoot_mv_2u = 286 mV at ff_cold and 264 mV at tt (scratch
+copy of rail_startup). The down boost still drives GA from VDD with its full
+shortfall while I1A is zero, and VA passes its final value before the up boost pulls
+GA back. The change was not kept.
+
+## Next
+
+A down boost whose output is limited while I1A is zero, or a pass gate that starts
+from a preset near its working point, would address the cause. Neither was tried.
