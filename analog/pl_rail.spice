@@ -1,4 +1,4 @@
-* pl_rail: local rails VL (= VREF) and VA (~0.95 V) and the bias gate NB of pace-lumen
+* pl_rail: local rails VL (= VREF) and VA (0.91..0.95 V) and the bias gate NB of pace-lumen
 .subckt pl_rail VDD VSS VREF VL VA NB
 
 * NB reference from VREF
@@ -13,6 +13,7 @@ XMR8 SR7 VREF VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
 XPR  PR  PR  VDD VDD sg13_lv_pmos w=1u l=4u ng=1       $ PMOS unit diode: each w=1u l=4u copy on PR is one unit
 XPN  NB  PR  VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 XNB  NB  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1       $ NMOS unit, the size pl_amp mirrors
+* CW capacitors throughout: estimated wire loads to VSS
 CWPR PR  VSS 3f
 CWNB NB  VSS 5f
 
@@ -54,7 +55,7 @@ CWON ON  VSS 2f
 
 * G boost down: I1 below 40 units
 XBD1 DL  PR  VDD VDD sg13_lv_pmos w=4u l=4u ng=1       $ four units against I1/10
-XBD2 DL  N1  VSS VSS sg13_lv_nmos w=1u l=2u ng=1       $ 1 um fingers as in XMN2: ratio held at every corner
+XBD2 DL  N1  VSS VSS sg13_lv_nmos w=1u l=2u ng=1       $ one finger of 1 um as XMN2, so its width error follows the fold's
 XBD3 DL  DL  DLS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ shortfall diode; short stacked pair for a high threshold
 XBD5 DLS DL  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XBD4 G   DL  GLS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1 $ 15x the shortfall: 60 units at most, no leakage at rest
@@ -78,7 +79,7 @@ XWU  VG1 UL  VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1     $ one excess against the 
 XMF  VL  VL   VGA VSS sg13_lv_nmos w=1u l=4u ng=1      $ level shift down by one NMOS Vgs
 XMFS VGA NB   VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMPA VA  GA   VDD VDD sg13_lv_pmos w=600u l=0.5u ng=30  $ pass, weak inversion at 120 uA; a quarter of the gate area at l=1u, for the boosts
-XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=5u l=1u ng=1      $ follower at I1A; its Vsg sets VA, held low enough for XMPA's margin at ss_hot
+XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=5u l=1u ng=1      $ follower at I1A; its Vsg sets VA, low enough for XMPA's margin at ss_hot
 XMNA1 NA1 NA1 VSS VSS sg13_lv_nmos w=10u l=2u ng=2     $ diode of I1A
 XMNA2 PA1 NA1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1      $ I1A/10
 XMPA1 PA1 PA1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1
