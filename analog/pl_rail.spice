@@ -1,4 +1,4 @@
-* pl_rail: local rails VL (= VREF) and VA (0.91..0.95 V) and the bias gate NB of pace-lumen
+* pl_rail: local rails VL (= VREF) and VA (0.93..0.96 V) and the bias gate NB of pace-lumen
 .subckt pl_rail VDD VSS VREF VL VA NB
 
 * NB reference from VREF
@@ -78,8 +78,8 @@ XWU  VG1 UL  VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1     $ one excess against the 
 * VA: folded flipped voltage follower, VA = VL - Vgs(MF) + Vsg(M1A)
 XMF  VL  VL   VGA VSS sg13_lv_nmos w=1u l=4u ng=1      $ level shift down by one NMOS Vgs
 XMFS VGA NB   VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XMPA VA  GA   VDD VDD sg13_lv_pmos w=600u l=0.5u ng=30  $ pass, weak inversion at 120 uA; a quarter of the gate area at l=1u, for the boosts
-XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=5u l=1u ng=1      $ follower at I1A; its Vsg sets VA, low enough for XMPA's margin at ss_hot
+XMPA VA  GA   VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=50 $ pass, weak inversion at 120 uA; 40 % of the gate area at l=1u, for the boosts
+XM1A NA1 VGA  VA  VA  sg13_lv_pmos w=4u l=1u ng=1      $ follower at I1A; its Vsg sets VA
 XMNA1 NA1 NA1 VSS VSS sg13_lv_nmos w=10u l=2u ng=2     $ diode of I1A
 XMNA2 PA1 NA1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1      $ I1A/10
 XMPA1 PA1 PA1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1

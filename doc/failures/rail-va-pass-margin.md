@@ -13,18 +13,26 @@ operating point at 120 uA on VA, 20 uA on VL, and the rail bench):
 
 At ss_hot the pass device has VDD - VA = 1.14 - 0.957 = 0.183 V across it, while its
 saturation voltage in weak inversion at 120 uA is about 0.135 V. A wider device buys
-little, since it is already deep in weak inversion: w=800u and 1000u at l=0.5u gave
-49.6 and 51.1 mV.
+little, since it is already deep in weak inversion.
+
+## Attempts
+
+| change | margin at ss_hot (mV) | other effect |
+|---|---|---|
+| pass w=800u l=0.5u | 49.6 | - |
+| pass w=1000u l=0.5u | 51.1 | VA dip after 20 -> 1 uA at ss_hot 110.6 -> 120.4 mV |
+| pass w=600u l=0.5u, XM1A w=5u (VA 15 mV lower) | 63.0 | amp_sat_2u at ss_hot 30.1 -> 14.8 mV (`signoff sim signoff/pl_amp.toml amp_op --corner ss_hot`) |
 
 ## Fix
 
-XM1A went from w=4u to w=5u, which lowers its Vsg and so VA by about 15 mV at every
-corner. VA is then 0.935 V at tt and 0.909 V at ff_hot with 120 uA, inside the rows
-rail_va_min and rail_va_max (0.90 to 1.00 V).
+The pass device is w=1000u l=0.5u and XM1A stays at w=4u, so VA stays where pl_amp
+was sized for it (0.95 V at tt). Lowering VA costs pl_amp's output cascode almost
+millivolt for millivolt at 2 uA, a full-scale figure, while this row concerns the
+clamp current at 100 uA of photocurrent.
 
 ## Shown fixed
 
     signoff sim signoff/pace_lumen.toml rail --corner ss_hot
 
-va_pass_margin_mv_120u = 63.0 mV at ss_hot; the other corners are in the report's
-table.
+va_pass_margin_mv_120u in the report's table (51.1 mV in the scratch operating
+point).

@@ -8,12 +8,14 @@ started:
 
 | figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| va_overshoot_mv_2u | 259.4 | 195.9 | 0.13 | 181.6 | 391.4 |
-| va_overshoot_mv_100u | 261.6 | 196.0 | 0.13 | 185.2 | 388.8 |
+| va_overshoot_mv_2u | 234.3 | 180.8 | 0.17 | 130.8 | 321.7 |
+| va_overshoot_mv_100u | 236.6 | 180.9 | 0.16 | 137.4 | 305.0 |
 
 The netlist of commit 98e0e8a gave 0.21 and 6.18 mV at tt and 0.27 mV at ff_cold. No
 row bounds VA at power-up (rail_powerup_overshoot_* hold VL, which stays below
-0.25 mV), but VA reaches 1.30 V at ff_cold, close to VDD.
+0.25 mV), but VA reaches 1.26 V at ff_cold, close to VDD. The figures are from
+`signoff sim signoff/pace_lumen.toml rail_startup --corner C` on the current netlist;
+the scratch runs below had XM1A at w=5u and the pass device at w=600u.
 
 ## Cause
 
