@@ -1,98 +1,180 @@
-amp_op: pl_amp operating points (review R2, R3, R5)
-* What it does
-* - pl_amp on VA and NB from pl_rail, fed from the corner's supply {vdd} and the bench
-*   reference {vref} through 20 kOhm, as in the channel (VL loaded with 10 uA, the
-*   ring's mid-range draw); VA also moved by -50 mV and +50 mV through a series source;
-*   the photodiode model on IPD (2 pF) and IOUT into a diode-connected sg13_lv_nmos
-*   w=2u l=0.5u (the ring's input diode).
-* - DC operating points (.op) at Iph = 20 nA .. 2 uA (7 log-spaced points), at the
-*   overload currents 4, 10, 100 uA, with IOUT into ideal 0.2 V / 0.6 V sources,
-*   and a sweep of V(IOUT) for the compliance range.
+amp_op: pl_amp operating points on pl_rail, loaded by pl_ring's input
+* pl_rail from {vdd} and {vref} (20 kOhm) gives VA and NB; VA reaches pl_amp through
+* Bva, a series shift. pl_ring is held static as in bias_op (G1 = VL, G2 = VSS,
+* N1 = N2 = VL/2), so its regulated input sink is the amplifier's load; Bvm between IOUT
+* and IIN sets V(IOUT) - V(IIN) and VM senses IOUT. The ring runs on a copy of VL (Evl)
+* and Bret draws the ring's VL current from the rail; at r = 1 that pair is a wire.
+*
+* Every figure comes from a DC sweep of Vt, each point started from the one before.
+* Points t = -6..-1 are a lead-in from one start (2 uA, no shift, r = 0) to the first
+* point of the analysis (t = 0), with r going 0 to 1; figures use t >= 0 only. An op from
+* scratch of the rail with both loads runs into the rail's dead state (VL ~ 0.28 V) or
+* NaN, while the start (ring on a copy of VL) converges.
+* Parameters of an analysis: Iph = 20 nA x 10^(pe0 + pke t) + pks t x 1 uA,
+* V(IOUT) - V(IIN) = pvm0 + pkvm t, VA = V(rail's VA) + psh0, or pva when pabs = 1.
+*
 * Figures
-*   sat_min_mv_20n, sat_min_mv_2u  least saturation margin [vsat] = |vds| - |vdsat| (mV)
-*       over the pl_amp devices that carry signal or bias; the clamp detector (XNW1..6,
-*       XCW) sits in triode by design below the clamp and is printed apart.
-*   ratio_k_<I>        IOUT / (5*Iph) at 7 currents
-*   ratio_flat_pct     (max - min)/mean of (IOUT - c)/(5*Iph), c from a fit IOUT = g*Iph + c
-*                      (weights 1/Iph, as the transfer fit)
-*   ratio_resid_pct    worst |IOUT - g*Iph - c| / (g*Iph) of that fit, %
-*   pd_move_mv         max - min of V(IPD) over the 7 currents
-*   iout_clamp_ua_<I>  IOUT at Iph = 4, 10, 100 uA
-*   zout_err_pct_<I>   (IOUT at 0.2 V - IOUT at 0.6 V) / IOUT, ideal sources, 20 nA and 2 uA
-*   compl_lo_mv, compl_hi_mv  V(IOUT) range where IOUT stays within 0.1 % of its value at
-*                      0.4 V (Iph = 2 uA, 10 mV steps from 0 to 0.8 V)
-*   iva_ua_20n, iva_ua_2u  current drawn from VA
-*   sat_min_mv_<I>_vam50 / _vap50  as sat_min with VA moved by -50 mV / +50 mV
-*   ratio_2u20n_vam50 / _vap50  IOUT(2u)/IOUT(20n) with VA moved over its value at the rail's VA, minus 1, in %
+*   sat_min_mv_20n, sat_min_mv_2u   least |vds| - |vdsat| over the devices in plist and
+*       nlist (mV); the clamp and hold devices, off in normal work, and the triode halves
+*       of the series stacks (XNP0, XNKA, XNY1, 3, 5, 7) are printed apart
+*   ratio_k_<I>, ratio_flat_pct, ratio_resid_pct   IOUT / (5 Iph) at 7 currents; the
+*       flatness of (IOUT - c) / (5 Iph) and the worst residual of the fit IOUT = g Iph + c
+*       (weights 1/Iph)
+*   pd_move_mv            max - min of V(IPD) over the 7 currents
+*   iva_ua_20n, iva_ua_2u, iva_ua_100u   current drawn by pl_amp from VA
+*   iin_min_v, iin_max_v  the ring's input pin over the 7 currents
+*   iout_clamp_ua_<I>     IOUT at Iph = 4, 10, 100 uA
+*   iout_fall_ua          largest fall of IOUT between successive points of 2..100 uA (0.25 uA steps)
+*   ipd_min_v             least V(IPD) over 2..100 uA
+*   zout_err_pct_<I>      (IOUT at V(IOUT) = 0.2 V - IOUT at 0.6 V) / IOUT, 20 nA and 2 uA
+*   compl_lo_mv, compl_hi_mv   V(IOUT) range where IOUT stays within 0.1 % of its value
+*       at 0.4 V (2 uA, 10 mV steps)
+*   sat_min_mv_<I>_vam50 / _vap50, ratio_2u20n_vam50 / _vap50   VA moved by -50 / +50 mV
+*   sat_min_mv_window, ratio_2u20n_va090 / _va100   VA set to 0.90 and 1.00 V
 
 .include $ROOT/benches/photodiode.sp
-.param iphv=20n vash=0
+.param vhalf={vref/2} npre=6
+.param pe0=2 pke=0 pks=0 pvm0=0 pkvm=0 psh0=0 pabs=0 pva=0.9
 
 Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 20k
 XRAIL vdd 0 vref vl var nb pl_rail
-ILVL vl 0 10u
-* VA: the rail's VA plus vash (0, -50 mV, +50 mV); its current is the amplifier's draw
-VA va var {vash}
-XPD ipd pl_pd iph={iphv} cj=2p
+Vt t 0 0
+Br r 0 V = min(max((v(t) + {npre})/{npre}, 0), 1)
+Btp tp 0 V = max(v(t), 0)
+Bva vas var V = ({psh0} + {pabs}*({pva} - v(var)))*v(r)
+VIA vas va 0
+XPD ipd pl_pd iph=0 cj=2p
+Bph ipd 0 I = 20n*pwr(10, 2 + ({pe0} - 2)*v(r) + {pke}*v(tp)) + 1u*{pks}*v(tp)
 XDUT va 0 ipd nb iout pl_amp
-VM iout iod 0
-* load: ring-like diode through RD, or the ideal source VF through RF (swapped by alter)
-RD iod dd 1m
-XLD dd dd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-RF iod vf 1e15
-VF vf 0 0.4
+VM iout im 0
+Bvm im iin V = {pvm0}*v(r) + {pkvm}*v(tp)
+XRING vlr 0 iin outp outn pl_ring
+Evl vlr0 0 vl 0 1
+Vsn vlr0 vlr 0
+Bret vl 0 I = v(r)*i(Vsn)
+Vg1 xring.g1 vlr 0
+Vg2 xring.g2 0 0
+Vn1 xring.n1 0 {vhalf}
+Vn2 xring.n2 0 {vhalf}
+* seeds for the first op (both are the working values at every corner): without them it
+* fails at ss_cold
+.nodeset v(vl)={vref} v(ipd)=0.7
 
 .control
 set noaskquit
-* devices of pl_amp: PMOS and NMOS lists (the clamp detector apart)
+* no transient operating point: a failed op must fail the run
+optran 1 1 1 0 10u 0
 set plist = ( xmp0 xmpc xmpb xma xm1 xmp xm2 xm3a xm3b xm3c xm3d xm3e xm4 xmp2 xmc xms )
-set nlist = ( xnp0 xmnc xnpb xcpb xna xca xny1 xny2 xmf xnh1 xch1 xnh2 xch2 xnh3 xch3 xnh4 xch4 xnh5 xch5 xmk1 xmk2 xck xmw )
-set clist = ( xnw1 xnw2 xnw3 xnw4 xnw5 xnw6 xcw )
+set nlist = ( xnp1 xmnc xnpb xcpb xna xca xny2 xny4 xny6 xny8 xmf xnh1 xch1 xnh2 xch2 xnh3 xch3 xnh4 xch4 xnh5 xch5 xnkb xmg )
+set offp = ( xmd xmu )
+set offn = ( xnp0 xnka xny1 xny3 xny5 xny7 xnvh xmh )
+set nodes = ( vg1 gp y h k gc nc pb pbd pb0 w vh )
+set mid = _
 set fail = 0
-* vectors that live across operating points (each op opens a new plot; these stay in const)
-let iva20 = 0
-let iva2u = 0
+* the save list, given again after every reset
+set idp = ( xm1 xm4 xmp xmp2 xmd xm2 )
+set idn = ( xnpb xnkb xmg xmf )
+set svl = ( )
+foreach d $idp
+  set svl = ( $svl @n.xdut.{$d}.nsg13_lv_pmos[ids] )
+end
+foreach d $idn
+  set svl = ( $svl @n.xdut.{$d}.nsg13_lv_nmos[ids] )
+end
+foreach d $plist $offp
+  set svl = ( $svl @n.xdut.{$d}.nsg13_lv_pmos[vsat] )
+end
+foreach d $nlist $offn
+  set svl = ( $svl @n.xdut.{$d}.nsg13_lv_nmos[vsat] )
+end
+* vectors that outlive each analysis's plot
+let smin = 0
 let base = 0
-let idio = 0
-let i02 = 0
-let i06 = 0
-let iref = 0
-let lo = 1
-let hi = 0
-let vv = 0
-let i20 = 0
-let i2u = 0
-
-* ---------- 7 log-spaced currents at VA = 1.0 V ----------
 let ipv = vector(7)
 let iov = vector(7)
 let vxv = vector(7)
-let k = 0
-foreach cur 20n 43.09n 92.83n 200n 430.9n 928.3n 2u
-  alterparam iphv = $cur
-  reset
-  op
-  let ipv[k] = $cur
-  let iov[k] = i(vm)
-  let vxv[k] = v(ipd)
-  if v(ipd) < 0.5
-    echo "ERROR: IPD not held at Iph = $cur"
+let viv = vector(7)
+let vav = vector(7)
+let i20 = 0
+let i2u = 0
+let va2u = 0
+let olv = vector(393)
+let xov = vector(393)
+let ivo = vector(393)
+let swin = 10
+let vsh = 0
+let izr = 0
+let lo = 1
+let hi = 0
+
+* ---------- 7 log-spaced currents, 2 uA down to 20 nA ----------
+alterparam pe0 = 2
+alterparam pke = -0.333333333
+reset
+save all $svl
+dc Vt -6 6.001 1
+if length(v(t)) < 13
+  echo "ERROR: main sweep ended early"
+  quit 1
+end
+let tr = v(r)
+let tt = v(tp)
+let tio = i(vm)
+let tx = v(ipd)
+let tin = v(iin)
+let tva = v(va)
+let tiva = -i(via)
+let tib = @n.xdut.xnpb.nsg13_lv_nmos[ids]
+let tsn = i(vsn)
+let j = 0
+while j < 7
+  let ix = 6 + j
+  let k = 6 - j
+  if abs(tr[$&ix] - 1) > 1e-9
+    echo "ERROR: main sweep point $&j is not at r = 1"
     set fail = 1
   end
-  if k = 0
-    let iva20 = -i(va)
-  end
-  if k = 6
-    let iva2u = -i(va)
-  end
-  * saturation margins at 20 nA and 2 uA
+  let e = 2 - tt[$&ix]/3
+  let ipv[k] = 20e-9*10^e
+  let iov[k] = tio[$&ix]
+  let vxv[k] = tx[$&ix]
+  let viv[k] = tin[$&ix]
+  let vav[k] = tva[$&ix]
   if (k = 0) | (k = 6)
+    if k = 0
+      set cur = at_20n
+    else
+      set cur = at_2u
+    end
+    let vaa = tva[$&ix]
+    let vx = tx[$&ix]
+    let vio = tin[$&ix]
+    let ivaa = -tiva[$&ix]*1e6
+    let ib = tib[$&ix]*1e9
+    let ilr = tsn[$&ix]*1e6
+    echo "info Iph $cur: VA $&vaa V, IPD $&vx V, IIN $&vio V, I(VA) $&ivaa uA, Ib $&ib nA, ring's VL current $&ilr uA"
+    foreach n $nodes
+      let tv = v(xdut.{$n})
+      let vn = tv[$&ix]
+      echo "info Iph $cur: $n $&vn V"
+    end
+    foreach d $idp
+      let tv = @n.xdut.{$d}.nsg13_lv_pmos[ids]
+      let vn = tv[$&ix]*1e9
+      echo "info Iph $cur: I($d) $&vn nA"
+    end
+    foreach d $idn
+      let tv = @n.xdut.{$d}.nsg13_lv_nmos[ids]
+      let vn = tv[$&ix]*1e9
+      echo "info Iph $cur: I($d) $&vn nA"
+    end
     let smin = 10
     set sname = none
     foreach d $plist
-      let m = @n.xdut.{$d}.nsg13_lv_pmos[vsat]
+      let tm = @n.xdut.{$d}.nsg13_lv_pmos[vsat]
+      let m = tm[$&ix]
       let mmv = m*1000
       echo "margin $d Iph=$cur: $&mmv mV"
       if m < smin
@@ -101,7 +183,8 @@ foreach cur 20n 43.09n 92.83n 200n 430.9n 928.3n 2u
       end
     end
     foreach d $nlist
-      let m = @n.xdut.{$d}.nsg13_lv_nmos[vsat]
+      let tm = @n.xdut.{$d}.nsg13_lv_nmos[vsat]
+      let m = tm[$&ix]
       let mmv = m*1000
       echo "margin $d Iph=$cur: $&mmv mV"
       if m < smin
@@ -109,26 +192,30 @@ foreach cur 20n 43.09n 92.83n 200n 430.9n 928.3n 2u
         set sname = $d
       end
     end
-    foreach d $clist
-      let m = @n.xdut.{$d}.nsg13_lv_nmos[vsat]
-      let mmv = m*1000
-      echo "margin (clamp detector, dormant) $d Iph=$cur: $&mmv mV"
+    foreach d $offp
+      let tm = @n.xdut.{$d}.nsg13_lv_pmos[vsat]
+      let mmv = tm[$&ix]*1000
+      echo "margin (apart) $d Iph=$cur: $&mmv mV"
+    end
+    foreach d $offn
+      let tm = @n.xdut.{$d}.nsg13_lv_nmos[vsat]
+      let mmv = tm[$&ix]*1000
+      echo "margin (apart) $d Iph=$cur: $&mmv mV"
     end
     let sminmv = smin*1000
+    echo "info least margin at $cur: device $sname"
     if k = 0
       echo "sat_min_mv_20n = $&sminmv"
-      echo "least margin at 20 nA: device $sname"
+      echo "iva_ua_20n = $&ivaa"
     else
       echo "sat_min_mv_2u = $&sminmv"
-      echo "least margin at 2 uA: device $sname"
+      echo "iva_ua_2u = $&ivaa"
     end
   end
-  let k = k + 1
+  let j = j + 1
 end
-if k < 7
-  echo "ERROR: only $&k of 7 operating points"
-  set fail = 1
-end
+let base = iov[6]/iov[0]
+let va2u = vav[6]
 
 let rk = iov/(5*ipv)
 let rk0 = rk[0]
@@ -145,7 +232,7 @@ echo "ratio_k_200n = $&rk3"
 echo "ratio_k_431n = $&rk4"
 echo "ratio_k_928n = $&rk5"
 echo "ratio_k_2000n = $&rk6"
-* weighted fit IOUT = g*Iph + c, weights 1/Iph
+* weighted fit IOUT = g Iph + c, weights 1/Iph
 let w = 1/ipv
 let s0 = 7*mean(w)
 let sx = 7*mean(w*ipv)
@@ -160,135 +247,245 @@ let res = 100*abs(iov - g*ipv - c)/(g*ipv)
 let rres = vecmax(res)
 let gk = g/5
 let cna = c*1e9
-echo "fit: gain/5 = $&gk, offset = $&cna nA"
+echo "info fit: gain/5 = $&gk, offset = $&cna nA"
 echo "ratio_flat_pct = $&rflat"
 echo "ratio_resid_pct = $&rres"
 let pdm = 1000*(vecmax(vxv) - vecmin(vxv))
 echo "pd_move_mv = $&pdm"
-let va20 = iva20*1e6
-let va2u = iva2u*1e6
-echo "iva_ua_20n = $&va20"
-echo "iva_ua_2u = $&va2u"
-let base = iov[6]/iov[0]
+let vimin = vecmin(viv)
+let vimax = vecmax(viv)
+echo "iin_min_v = $&vimin"
+echo "iin_max_v = $&vimax"
 
-* ---------- overload: the clamp ----------
-foreach cur 4u 10u 100u
-  alterparam iphv = $cur
-  reset
-  op
-  let icl = i(vm)*1e6
-  if $cur = 4u
-    echo "iout_clamp_ua_4u = $&icl"
-  end
-  if $cur = 10u
-    echo "iout_clamp_ua_10u = $&icl"
-  end
-  if $cur = 100u
-    echo "iout_clamp_ua_100u = $&icl"
-  end
+* ---------- overload: 2 uA to 100 uA in 1 uA steps ----------
+alterparam pke = 0
+alterparam pks = 0.25
+reset
+save all $svl
+dc Vt -6 392 1
+if length(v(t)) < 399
+  echo "ERROR: overload sweep ended early"
+  quit 1
 end
+let tio = i(vm)
+let tx = v(ipd)
+let tiva = -i(via)
+let tva = v(va)
+let tw = v(xdut.w)
+let tgp = v(xdut.gp)
+let tvh = v(xdut.vh)
+let j = 0
+while j < 393
+  let ix = 6 + j
+  let olv[j] = tio[$&ix]
+  let xov[j] = tx[$&ix]
+  let ivo[j] = -tiva[$&ix]
+  let j = j + 1
+end
+foreach j 4 8 16 32 72 152 392
+  let ix = 6 + $j
+  let icl = tio[$&ix]*1e6
+  let vx = tx[$&ix]
+  let vw = tw[$&ix]
+  let vgp = tgp[$&ix]
+  let vh = tvh[$&ix]
+  let vaa = tva[$&ix]
+  let ivaa = -tiva[$&ix]*1e6
+  let ipu = 2 + $j/4
+  echo "info overload Iph $&ipu uA: IOUT $&icl uA, IPD $&vx V, W $&vw V, GP $&vgp V, VH $&vh V, VA $&vaa V, I(VA) $&ivaa uA"
+end
+let ic4 = olv[8]*1e6
+let ic10 = olv[32]*1e6
+let ic100 = olv[392]*1e6
+let iv100 = ivo[392]*1e6
+echo "iout_clamp_ua_4u = $&ic4"
+echo "iout_clamp_ua_10u = $&ic10"
+echo "iout_clamp_ua_100u = $&ic100"
+echo "iva_ua_100u = $&iv100"
+let dfall = olv[0,391] - olv[1,392]
+let fall = vecmax(dfall)*1e6
+if fall < 0
+  let fall = 0
+end
+echo "iout_fall_ua = $&fall"
+let xmin = vecmin(xov)
+echo "ipd_min_v = $&xmin"
 
-* ---------- output impedance against ideal 0.2 V / 0.6 V ----------
-foreach cur 20n 2u
-  alterparam iphv = $cur
+* ---------- output impedance and compliance: V(IOUT) swept by VM ----------
+alterparam pks = 0
+alterparam pkvm = 0.01
+foreach s 0 2
+  alterparam pe0 = $s
+  if $s = 0
+    alterparam pvm0 = -0.25
+    set nvs = 55
+  else
+    alterparam pvm0 = -0.37
+    set nvs = 82
+  end
   reset
-  op
-  let idio = i(vm)
-  alter rd = 1e15
-  alter rf = 1m
-  alter vf dc = 0.2
-  op
-  let i02 = i(vm)
-  alter vf dc = 0.6
-  op
-  let i06 = i(vm)
-  let zerr = 100*(i02 - i06)/idio
-  if $cur = 20n
+  save all $svl
+  dc Vt -6 $nvs 1
+  if length(v(t)) < $nvs + 7
+    echo "ERROR: output sweep at pe0 = $s ended early"
+    quit 1
+  end
+  let nv = $nvs + 1
+  let vo = vector(nv)
+  let io = vector(nv)
+  let j = 0
+  let tvo = v(iout)
+  let tio = i(vm)
+  while j < nv
+    let ix = 6 + j
+    let vo[j] = tvo[$&ix]
+    let io[j] = tio[$&ix]
+    let j = j + 1
+  end
+  * IOUT at V(IOUT) = 0.2, 0.4 and 0.6 V, interpolated
+  let iat = vector(3)
+  let q = 0
+  foreach vt 0.2 0.4 0.6
+    let j = 0
+    while vo[j+1] < $vt
+      let j = j + 1
+      if j > nv - 3
+        break
+      end
+    end
+    let a = ($vt - vo[j])/(vo[j+1] - vo[j])
+    let iat[q] = io[j] + a*(io[j+1] - io[j])
+    let q = q + 1
+  end
+  let zerr = 100*(iat[0] - iat[2])/iat[1]
+  if $s = 0
     echo "zout_err_pct_20n = $&zerr"
   else
     echo "zout_err_pct_2u = $&zerr"
+    let ok = abs(io - iat[1])/iat[1] lt 0.001
+    let lo = 1
+    let hi = 0
+    let j = 0
+    while j < nv
+      if ok[j] > 0.5
+        if vo[j] < lo
+          let lo = vo[j]
+        end
+        if vo[j] > hi
+          let hi = vo[j]
+        end
+      end
+      let j = j + 1
+    end
+    let lomv = lo*1000
+    let himv = hi*1000
+    echo "compl_lo_mv = $&lomv"
+    echo "compl_hi_mv = $&himv"
   end
 end
+alterparam pe0 = 2
+alterparam pvm0 = 0
+alterparam pkvm = 0
 
-* ---------- compliance at 2 uA (sweep V(IOUT), ideal source) ----------
-alterparam iphv = 2u
-reset
-alter rd = 1e15
-alter rf = 1m
-alter vf dc = 0.4
-op
-let iref = i(vm)
-while vv < 0.805
-  alter vf dc = vv
-  op
-  let er = abs(i(vm) - iref)/iref
-  if er < 0.001
-    if vv < lo
-      let lo = vv
-    end
-    if vv > hi
-      let hi = vv
-    end
+* ---------- VA moved: -50 mV, +50 mV, to 0.90 V and to 1.00 V ----------
+foreach q 1 2 3 4
+  if $q = 1
+    set vaq = vam50
+    alterparam psh0 = -0.05
+    alterparam pabs = 0
   end
-  let vv = vv + 0.01
-end
-let lomv = lo*1000
-let himv = hi*1000
-echo "compl_lo_mv = $&lomv"
-echo "compl_hi_mv = $&himv"
-
-* ---------- VA moved by -50 mV and +50 mV ----------
-foreach vaq -0.05 0.05
-  alterparam vash = $vaq
-  foreach cur 20n 2u
-    alterparam iphv = $cur
-    reset
-    op
-    if $cur = 20n
-      let i20 = i(vm)
+  if $q = 2
+    set vaq = vap50
+    alterparam psh0 = 0.05
+    alterparam pabs = 0
+  end
+  if $q = 3
+    set vaq = va090
+    alterparam psh0 = 0
+    alterparam pabs = 1
+    alterparam pva = 0.90
+  end
+  if $q = 4
+    set vaq = va100
+    alterparam psh0 = 0
+    alterparam pabs = 1
+    alterparam pva = 1.00
+  end
+  alterparam pke = -0.333333333
+  reset
+  save all $svl
+  dc Vt -6 6.001 1
+  if length(v(t)) < 13
+    echo "ERROR: sweep with VA moved ($vaq) ended early"
+    quit 1
+  end
+  let tio = i(vm)
+  let tva = v(va)
+  foreach j 0 1
+    let ix = 6 + 6*$j
+    if $j = 0
+      set cur = at_2u
+      let i2u = tio[$&ix]
     else
-      let i2u = i(vm)
+      set cur = at_20n
+      let i20 = tio[$&ix]
     end
     let smin = 10
     set sname = none
     foreach d $plist
-      let m = @n.xdut.{$d}.nsg13_lv_pmos[vsat]
+      let tm = @n.xdut.{$d}.nsg13_lv_pmos[vsat]
+      let m = tm[$&ix]
       if m < smin
         let smin = m
         set sname = $d
       end
     end
     foreach d $nlist
-      let m = @n.xdut.{$d}.nsg13_lv_nmos[vsat]
+      let tm = @n.xdut.{$d}.nsg13_lv_nmos[vsat]
+      let m = tm[$&ix]
       if m < smin
         let smin = m
         set sname = $d
       end
     end
     let sminmv = smin*1000
-    if $vaq < 0
-      if $cur = 20n
-        echo "sat_min_mv_20n_vam50 = $&sminmv"
+    let vanow = tva[$&ix]
+    let ionow = tio[$&ix]*1e9
+    echo "info VA $&vanow V, Iph $cur: least margin $&sminmv mV at $sname, IOUT $&ionow nA"
+    foreach n $nodes
+      let tv = v(xdut.{$n})
+      let vn = tv[$&ix]
+      echo "info VA $&vanow V, Iph $cur: $n $&vn V"
+    end
+    foreach d $idp
+      let tv = @n.xdut.{$d}.nsg13_lv_pmos[ids]
+      let vn = tv[$&ix]*1e9
+      echo "info VA $&vanow V, Iph $cur: I($d) $&vn nA"
+    end
+    foreach d $idn
+      let tv = @n.xdut.{$d}.nsg13_lv_nmos[ids]
+      let vn = tv[$&ix]*1e9
+      echo "info VA $&vanow V, Iph $cur: I($d) $&vn nA"
+    end
+    if $q < 3
+      if $j = 0
+        echo "sat_min_mv_2u$mid$vaq = $&sminmv"
       else
-        echo "sat_min_mv_2u_vam50 = $&sminmv"
+        echo "sat_min_mv_20n$mid$vaq = $&sminmv"
       end
     else
-      if $cur = 20n
-        echo "sat_min_mv_20n_vap50 = $&sminmv"
-      else
-        echo "sat_min_mv_2u_vap50 = $&sminmv"
+      if smin < swin
+        let swin = smin
       end
     end
-    echo "least margin at VA shifted by $vaq V, Iph = $cur: device $sname"
   end
   let dr = 100*((i2u/i20)/base - 1)
-  if $vaq < 0
-    echo "ratio_2u20n_vam50 = $&dr"
-  else
-    echo "ratio_2u20n_vap50 = $&dr"
-  end
+  echo "ratio_2u20n$mid$vaq = $&dr"
 end
-alterparam vash = 0
+alterparam psh0 = 0
+alterparam pabs = 0
+let swinmv = swin*1000
+echo "sat_min_mv_window = $&swinmv"
 
 if $fail = 1
   echo "ERROR: amp_op failed"
