@@ -18,7 +18,7 @@ CWB2 PB VSS 4f
 CWB3 VG1 VSS 4f
 
 * flipped-voltage follower on X = IPD
-XM1 Y VG1 IPD IPD sg13_lv_pmos w=12u l=2u ng=4       ; 1.1 Ib, weak inversion, own well at X
+XM1 Y VG1 IPD IPD sg13_lv_pmos w=4u l=2u ng=2        ; I1 ~ 1.1 Ib, weak inversion, own well at X
 XNY1 YS1 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1      ; Y sink: four stacks of two Ib units, ~2 Ib
 XNY2 Y NB YS1 VSS sg13_lv_nmos w=1u l=4u ng=1        ; stacked: I(M1) hardly follows V(Y)
 XNY3 YS2 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -28,7 +28,7 @@ XNY6 Y NB YS3 VSS sg13_lv_nmos w=1u l=4u ng=1
 XNY7 YS4 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XNY8 Y NB YS4 VSS sg13_lv_nmos w=1u l=4u ng=1
 XMF GP NC Y VSS sg13_lv_nmos w=8u l=4u ng=1          ; fold and Y cascode; long, so Y ignores the swing of GP
-XMP GP PB VA VA sg13_lv_pmos w=6.5u l=40u ng=1       ; 0.85 Ib pull-up on GP: I(M1) ~ 1.1 Ib against the stacked Y sink
+XMP GP PB VA VA sg13_lv_pmos w=6.2u l=40u ng=1       ; 0.78 Ib pull-up on GP: I(M1) ~ 1.1 Ib against the stacked Y sink
 XM2 IPD GP VA VA sg13_lv_pmos w=80u l=2.5u ng=2        ; unit of 200 um2, moderate inversion at 1 uA
 XC1 GP IPD cap_cmim w=52u l=52u                      ; Miller, ~4 pF
 CWX IPD VSS 5f
@@ -56,7 +56,7 @@ XNH5 HB5 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XCH5 H NC HB5 VSS sg13_lv_nmos w=12u l=2u ng=1
 
 * regulated cascode holding H at V(X)
-XM4 K VG1 H H sg13_lv_pmos w=5.5u l=2u ng=2          ; M1's density at Ib/2: H = X
+XM4 K VG1 H H sg13_lv_pmos w=1.85u l=2u ng=1         ; M1's density at Ib/2: H = X
 XNKA KS NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; two Ib units in series fix I(M4) near Ib/2
 XNKB K NB KS VSS sg13_lv_nmos w=1u l=4u ng=1         ; the upper one keeps V(K) off the lower one
 XMG GC K VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1      ; gain stage, Ib from MP2: K stays put as GC swings
@@ -68,9 +68,9 @@ CWGC GC VSS 3f
 CWO IOUT VSS 5f
 
 * clamp: one finger of an M2 unit into RW; MD opens into Y once W passes X
-XMS W GP VA VA sg13_lv_pmos w=40u l=2.5u ng=1        ; M2's finger: half of I(M2), little gate on GP
-XRW W VSS VSS rppd w=0.5u l=108u b=9                ; ~560 kOhm, folded ten times: I(MS) RW = X at IOUT ~15 uA
-XMD Y VG1 W VA sg13_lv_pmos w=12u l=2u ng=4          ; copy of M1, well on VA: with W near VSS a well on W would take current from Y
+XMS W GP VA VA sg13_lv_pmos w=80u l=2.5u ng=2        ; replica of the M2 unit: I(MS) = I(M2)
+XRW W VSS VSS rppd w=0.5u l=54u b=9                 ; ~280 kOhm, folded ten times
+XMD Y VG1 W VA sg13_lv_pmos w=4u l=2u ng=2          ; copy of M1, well on VA: with W near VSS a well on W would take current from Y
 CWW W VSS 3f
 
 * IPD hold: MH sources the excess photocurrent once X falls ~0.4 V below VA

@@ -1,8 +1,8 @@
 amp_loop: pl_amp loop stability (FVF loop, regulated-cascode loop) and small-signal steps
-* Setup as in the amp_op bench: pl_amp on VA and NB from pl_rail, fed from the corner's
-* supply {vdd} and the bench reference {vref} through 20 kOhm (VL loaded with 10 uA);
-* the photodiode model on IPD (Cpd = cj);
-* IOUT into a diode-connected sg13_lv_nmos w=2u l=0.5u (the ring's input diode).
+* pl_amp on VA and NB from pl_rail, fed from the corner's supply {vdd} and the bench
+* reference {vref} through 20 kOhm; the photodiode model on IPD (Cpd = cj). IOUT goes into
+* pl_ring's input, its regulated sink, with the ring held static on VL as in amp_op
+* (G1 = VL, G2 = VSS, N1 = N2 = VL/2).
 *
 * Method: Bode's return ratio of each loop with respect to one transistor's
 * transconductance, the loop broken for AC only (the DC point is untouched).
@@ -11,9 +11,9 @@ amp_loop: pl_amp loop stability (FVF loop, regulated-cascode loop) and small-sig
 *     1e15 Ohm to VA: 0 V at DC, V(GP) - V(VA) above ~1e-16 Hz). A test current Iif (1 A AC) is driven
 *     into X where M2's drain current enters; M2's gm would return -gm2*(V(GP) - V(VA)), so
 *     T = gm2*(V(GP) - V(VA)).
-*   Regulated-cascode loop (H -> M4 -> K -> MK1/MK2 -> KC -> XCK -> GC -> MC -> H, C2 on
-*     GC): MK2's gm is cancelled the same way from an AC copy of V(K); the test current
-*     Iir is drawn out of KC as MK2's drain current is, so T = -gmk2*V(K).
+*   Regulated-cascode loop (H -> M4 -> K -> MG -> GC -> MC -> H, Miller C2 on GC-K): MG's
+*     gm is cancelled the same way from an AC copy of V(K); the test current Iir is drawn
+*     out of GC as MG's drain current is, so T = -gmg*V(K).
 *   Check (an info line, not a figure): with the test current at the same node and the loop
 *   intact, Zc; with the gm cancelled, Zo; Blackman's formula (the node shorted kills
 *   the loop) gives T = Zo/Zc - 1, which must agree with the direct T at the crossover;
@@ -44,6 +44,7 @@ amp_loop: pl_amp loop stability (FVF loop, regulated-cascode loop) and small-sig
 *   ovs_pct_<I>_<C>       worst V(IPD) overshoot of the four steps, I = 20n 2u
 *   ovs_iout_pct_<I>_<C>  worst IOUT overshoot of the four steps
 *   settle_ok             1 or 0
+*   pm_min_deg            the least of every pm_deg_* above
 
 .include $ROOT/benches/photodiode.sp
 .param iphv=20n cjv=2p tauv=1u dipv=2n
@@ -52,15 +53,18 @@ Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 20k
 XRAIL vdd 0 vref vl va nb pl_rail
-ILVL vl 0 10u
 * VA held at AC ground for the loop analyses only (CVA is switched to 1e-20 F for the
 * step transients, which keep the rail's VA as built): the loops measured are the
 * amplifier's own; the rail's VA loop has its own bench (rail_loop)
 CVA va 0 1
 XPD ipd pl_pd iph={iphv} cj={cjv}
 XDUT va 0 ipd nb iout pl_amp
-VM iout iod 0
-XLD iod iod 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+VM iout iin 0
+XRING vl 0 iin outp outn pl_ring
+Vg1 xring.g1 vl 0
+Vg2 xring.g2 0 0
+Bn1 xring.n1 0 V = 0.5*v(vl)
+Bn2 xring.n2 0 V = 0.5*v(vl)
 
 * photocurrent steps (transient only): lead 10 tau, steps 60 tau apart, rise tau/20
 Istp ipd 0 dc 0 pwl(0 0 {10*tauv} 0 {10.05*tauv} {dipv} {70*tauv} {dipv} {70.05*tauv} 0
@@ -72,10 +76,10 @@ Iif va ipd dc 0 ac 0
 Cf xdut.gp gpac 1
 Rf gpac va 1e15
 Gf 0 ipd gpac va 0
-Iir xdut.kc 0 dc 0 ac 0
+Iir xdut.gc 0 dc 0 ac 0
 Cr xdut.k kac 1
 Rr kac 0 1e15
-Gr 0 xdut.kc kac 0 0
+Gr 0 xdut.gc kac 0 0
 
 .control
 option noinit
@@ -95,6 +99,7 @@ let g2 = 0
 let gk = 0
 let fcmin = 0
 let pm = 0
+let pmin = 1000
 let fc = 0
 let tau = 0
 let isstep = 0
@@ -109,10 +114,10 @@ foreach cj 2p 5p
     alterparam iphv = $cur
     alterparam cjv = $cj
     reset
-    save v(ipd) v(va) v(xdut.gp) v(xdut.k) v(xdut.kc)
+    save v(ipd) v(va) v(xdut.gp) v(xdut.k) v(xdut.gc)
     op
     let g2 = abs(@n.xdut.xm2.nsg13_lv_pmos[gm])
-    let gk = abs(@n.xdut.xmk2.nsg13_lv_nmos[gm])
+    let gk = abs(@n.xdut.xmg.nsg13_lv_nmos[gm])
     let fcmin = 1e30
     foreach lp 1 2
       if $lp = 1
@@ -135,12 +140,12 @@ foreach cj 2p 5p
         alter @Gf[gain] = 0
         alter @Gr[gain] = 0
         ac dec 40 1 10g
-        let zc = v(xdut.kc)
+        let zc = v(xdut.gc)
         set pc = $curplot
         alter @Gr[gain] = $&gk
         ac dec 40 1 10g
         let t = -gk*v(xdut.k)
-        let tb = v(xdut.kc)/{$pc}.zc - 1
+        let tb = v(xdut.gc)/{$pc}.zc - 1
       end
       alter @Gf[gain] = 0
       alter @Gr[gain] = 0
@@ -164,11 +169,16 @@ foreach cj 2p 5p
           let a = log10(tm[j])/(log10(tm[j]) - log10(tm[i]))
           let fc = 10^(log10(f[j]) + a*(log10(f[i]) - log10(f[j])))
           let pm = 180 + tp[j] + a*(tp[i] - tp[j])
+          * the unwrapped phase can sit a turn away: pm is taken in -180..180
+          let pm = pm - 360*floor((pm + 180)/360)
           let fck = fc/1000
           let t0db = 20*log10(tm[0])
           let nre = mean((tm gt 1)*(f gt fc))*n
           let chk = 100*mag(tb[i]/t[i] - 1)
           echo "pm_deg_$lname$mid$cur$sfx = $&pm"
+          if pm < pmin
+            let pmin = pm
+          end
           echo "fc_khz_$lname$mid$cur$sfx = $&fck"
           echo "info $lname $cur $cj: |T| at 1 Hz $&t0db dB; Blackman vs direct at fc: $&chk %"
           if nre > 0
@@ -326,6 +336,7 @@ if $fail = 1
   quit 1
 end
 echo "settle_ok = $&sok"
+echo "pm_min_deg = $&pmin"
 quit 0
 .endc
 .end

@@ -1,17 +1,19 @@
 amp_op: pl_amp operating points on pl_rail, loaded by pl_ring's input
-* pl_rail from {vdd} and {vref} (20 kOhm) gives VA and NB; VA reaches pl_amp through
-* Bva, a series shift. pl_ring is held static as in bias_op (G1 = VL, G2 = VSS,
-* N1 = N2 = VL/2), so its regulated input sink is the amplifier's load; Bvm between IOUT
-* and IIN sets V(IOUT) - V(IIN) and VM senses IOUT. The ring runs on a copy of VL (Evl)
-* and Bret draws the ring's VL current from the rail; at r = 1 that pair is a wire.
+* pl_rail from {vdd} and {vref} (20 kOhm) gives VA and NB. pl_ring is held static as in
+* bias_op (G1 = VL, G2 = VSS, N1 = N2 = VL/2), so its regulated input sink is the
+* amplifier's load; Bvm between IOUT and IIN sets V(IOUT) - V(IIN) and VM senses IOUT.
 *
 * Every figure comes from a DC sweep of Vt, each point started from the one before.
-* Points t = -6..-1 are a lead-in from one start (2 uA, no shift, r = 0) to the first
-* point of the analysis (t = 0), with r going 0 to 1; figures use t >= 0 only. An op from
-* scratch of the rail with both loads runs into the rail's dead state (VL ~ 0.28 V) or
-* NaN, while the start (ring on a copy of VL) converges.
-* Parameters of an analysis: Iph = 20 nA x 10^(pe0 + pke t) + pks t x 1 uA,
-* V(IOUT) - V(IIN) = pvm0 + pkvm t, VA = V(rail's VA) + psh0, or pva when pabs = 1.
+* Points t = -50..-1 are a lead-in to the first point of the analysis (t = 0), figures use
+* t >= 0 only. From t = -50 to -10 the supplies rise from zero (s = 0..1) at 20 nA with
+* the rail, the amplifier (on an ideal 0.95 V and a local NB diode) and the ring (on an
+* ideal VL) apart; from -10 to 0 r goes 0 to 1, and at r = 1 the amplifier runs on the
+* rail's VA (Bva, with Breta drawing its current from the rail) and NB, and the ring on
+* VL (Bvl, Bret). The first op starts from amp_start's guesses.
+* Parameters of an analysis: Iph = 20 nA x 10^(pe0 r + pke t), plus with pol = 1 a ramp
+* of 10 nA a point to 4 uA (t = 200), 100 nA a point to 10 uA (t = 260) and 1 uA a point
+* to 100 uA (t = 350): the clamp's onset needs the fine steps to converge,
+* V(IOUT) - V(IIN) going to pvm0 over t = 0..20, then pvm0 + pkvm (t - 20), VA = V(rail's VA) + psh0, or pva when pabs = 1.
 *
 * Figures
 *   sat_min_mv_20n, sat_min_mv_2u   least |vds| - |vdsat| over the devices in plist and
@@ -23,44 +25,51 @@ amp_op: pl_amp operating points on pl_rail, loaded by pl_ring's input
 *   pd_move_mv            max - min of V(IPD) over the 7 currents
 *   iva_ua_20n, iva_ua_2u, iva_ua_100u   current drawn by pl_amp from VA
 *   iin_min_v, iin_max_v  the ring's input pin over the 7 currents
-*   iout_clamp_ua_<I>     IOUT at Iph = 4, 10, 100 uA
-*   iout_fall_ua          largest fall of IOUT between successive points of 2..100 uA (0.25 uA steps)
+*   x_va_mv_20n, x_va_mv_2u   V(IPD) - VA
+*   iout_clamp_ua_<I>, iout_over_2u_<I>, ipd_v_<I>   IOUT, IOUT over IOUT at 2 uA, and
+*       V(IPD) at Iph = 4, 10, 100 uA
+*   iout_fall_ua          largest fall of IOUT between successive points of 2..100 uA
 *   ipd_min_v             least V(IPD) over 2..100 uA
 *   zout_err_pct_<I>      (IOUT at V(IOUT) = 0.2 V - IOUT at 0.6 V) / IOUT, 20 nA and 2 uA
 *   compl_lo_mv, compl_hi_mv   V(IOUT) range where IOUT stays within 0.1 % of its value
-*       at 0.4 V (2 uA, 10 mV steps)
+*       at 0.4 V (2 uA, 10 mV steps from about 80 mV: lower, the sweep fails at ff_hot)
 *   sat_min_mv_<I>_vam50 / _vap50, ratio_2u20n_vam50 / _vap50   VA moved by -50 / +50 mV
 *   sat_min_mv_window, ratio_2u20n_va090 / _va100   VA set to 0.90 and 1.00 V
 
 .include $ROOT/benches/photodiode.sp
-.param vhalf={vref/2} npre=6
-.param pe0=2 pke=0 pks=0 pvm0=0 pkvm=0 psh0=0 pabs=0 pva=0.9
+.param npre=10 nramp=40 s0=0.6
+.param pe0=2 pke=0 pol=0 pvm0=0 pkvm=0 psh0=0 pabs=0 pva=0.9
 
 Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 20k
 XRAIL vdd 0 vref vl var nb pl_rail
 Vt t 0 0
+Bs s 0 V = {s0} + (1 - {s0})*min(max((v(t) + {npre} + {nramp})/{nramp}, 0), 1)
 Br r 0 V = min(max((v(t) + {npre})/{npre}, 0), 1)
 Btp tp 0 V = max(v(t), 0)
-Bva vas var V = ({psh0} + {pabs}*({pva} - v(var)))*v(r)
+Btq tq 0 V = 350 - max(v(t), 0)
+Binbl 0 nbl I = 50n*v(s)
+XNBL nbl nbl 0 0 sg13_lv_nmos w=1u l=4u ng=1
+Bnb nba 0 V = (1 - v(r))*v(nbl) + v(r)*v(nb)
+Bva vas 0 V = (1 - v(r))*0.95*v(s) + v(r)*(v(var) + {psh0} + {pabs}*({pva} - v(var)))
 VIA vas va 0
+Breta var 0 I = v(r)*i(VIA)
 XPD ipd pl_pd iph=0 cj=2p
-Bph ipd 0 I = 20n*pwr(10, 2 + ({pe0} - 2)*v(r) + {pke}*v(tp)) + 1u*{pks}*v(tp)
-XDUT va 0 ipd nb iout pl_amp
+Bph ipd 0 I = v(s)*20n*pwr(10, {pe0}*v(r) + {pke}*v(tp))
++ + {pol}*(10n*min(v(tq), 200) + 100n*min(max(v(tq) - 200, 0), 60) + 1u*max(v(tq) - 260, 0))
+XDUT va 0 ipd nba iout pl_amp
 VM iout im 0
-Bvm im iin V = {pvm0}*v(r) + {pkvm}*v(tp)
+Bvm im iin V = {pvm0}*min(v(tp)/20, 1) + {pkvm}*max(v(tp) - 20, 0)
 XRING vlr 0 iin outp outn pl_ring
-Evl vlr0 0 vl 0 1
+Bvl vlr0 0 V = (1 - v(r))*{vref}*v(s) + v(r)*v(vl)
 Vsn vlr0 vlr 0
 Bret vl 0 I = v(r)*i(Vsn)
 Vg1 xring.g1 vlr 0
 Vg2 xring.g2 0 0
-Vn1 xring.n1 0 {vhalf}
-Vn2 xring.n2 0 {vhalf}
-* seeds for the first op (both are the working values at every corner): without them it
-* fails at ss_cold
-.nodeset v(vl)={vref} v(ipd)=0.7
+Bn1 xring.n1 0 V = 0.5*v(vlr)
+Bn2 xring.n2 0 V = 0.5*v(vlr)
+
 
 .control
 set noaskquit
@@ -73,6 +82,7 @@ set offn = ( xnp0 xnka xny1 xny3 xny5 xny7 xnvh xmh )
 set nodes = ( vg1 gp y h k gc nc pb pbd pb0 w vh )
 set mid = _
 set fail = 0
+let n0 = 50
 * the save list, given again after every reset
 set idp = ( xm1 xm4 xmp xmp2 xmd xm2 )
 set idn = ( xnpb xnkb xmg xmf )
@@ -114,9 +124,10 @@ alterparam pe0 = 2
 alterparam pke = -0.333333333
 reset
 save all $svl
-dc Vt -6 6.001 1
-if length(v(t)) < 13
-  echo "ERROR: main sweep ended early"
+dc Vt -50 6.001 1
+if length(v(t)) < 57
+  let nlen = length(v(t))
+  echo "ERROR: main sweep ended early, after $&nlen points"
   quit 1
 end
 let tr = v(r)
@@ -130,7 +141,7 @@ let tib = @n.xdut.xnpb.nsg13_lv_nmos[ids]
 let tsn = i(vsn)
 let j = 0
 while j < 7
-  let ix = 6 + j
+  let ix = n0 + j
   let k = 6 - j
   if abs(tr[$&ix] - 1) > 1e-9
     echo "ERROR: main sweep point $&j is not at r = 1"
@@ -204,10 +215,13 @@ while j < 7
     end
     let sminmv = smin*1000
     echo "info least margin at $cur: device $sname"
+    let xva = 1000*(vx - vaa)
     if k = 0
+      echo "x_va_mv_20n = $&xva"
       echo "sat_min_mv_20n = $&sminmv"
       echo "iva_ua_20n = $&ivaa"
     else
+      echo "x_va_mv_2u = $&xva"
       echo "sat_min_mv_2u = $&sminmv"
       echo "iva_ua_2u = $&ivaa"
     end
@@ -259,12 +273,27 @@ echo "iin_max_v = $&vimax"
 
 * ---------- overload: 2 uA to 100 uA in 1 uA steps ----------
 alterparam pke = 0
-alterparam pks = 0.25
+alterparam pol = 1
 reset
 save all $svl
-dc Vt -6 392 1
-if length(v(t)) < 399
-  echo "ERROR: overload sweep ended early"
+dc Vt -50 350 1
+if length(v(t)) < 401
+  let nlen = length(v(t))
+  echo "ERROR: overload sweep ended early, after $&nlen points"
+  let nl1 = nlen - 1
+  let nl8 = nlen - 8
+  let dv = v(ipd)
+  print dv[$&nl8,$&nl1]
+  let dv = v(xdut.w)
+  print dv[$&nl8,$&nl1]
+  let dv = v(xdut.vh)
+  print dv[$&nl8,$&nl1]
+  let dv = v(xdut.y)
+  print dv[$&nl8,$&nl1]
+  let dv = v(xdut.gp)
+  print dv[$&nl8,$&nl1]
+  let dv = i(vm)
+  print dv[$&nl8,$&nl1]
   quit 1
 end
 let tio = i(vm)
@@ -275,15 +304,15 @@ let tw = v(xdut.w)
 let tgp = v(xdut.gp)
 let tvh = v(xdut.vh)
 let j = 0
-while j < 393
-  let ix = 6 + j
+while j < 351
+  let ix = n0 + 350 - j
   let olv[j] = tio[$&ix]
   let xov[j] = tx[$&ix]
   let ivo[j] = -tiva[$&ix]
   let j = j + 1
 end
-foreach j 4 8 16 32 72 152 392
-  let ix = 6 + $j
+foreach j 50 100 200 220 260 270 290 350
+  let ix = n0 + 350 - $j
   let icl = tio[$&ix]*1e6
   let vx = tx[$&ix]
   let vw = tw[$&ix]
@@ -291,18 +320,31 @@ foreach j 4 8 16 32 72 152 392
   let vh = tvh[$&ix]
   let vaa = tva[$&ix]
   let ivaa = -tiva[$&ix]*1e6
-  let ipu = 2 + $j/4
-  echo "info overload Iph $&ipu uA: IOUT $&icl uA, IPD $&vx V, W $&vw V, GP $&vgp V, VH $&vh V, VA $&vaa V, I(VA) $&ivaa uA"
+  echo "info overload point $j: IOUT $&icl uA, IPD $&vx V, W $&vw V, GP $&vgp V, VH $&vh V, VA $&vaa V, I(VA) $&ivaa uA"
 end
-let ic4 = olv[8]*1e6
-let ic10 = olv[32]*1e6
-let ic100 = olv[392]*1e6
-let iv100 = ivo[392]*1e6
+* 4, 10 and 100 uA are points 200, 260 and 350
+let i2 = olv[0]
+let ic4 = olv[200]*1e6
+let ic10 = olv[260]*1e6
+let ic100 = olv[350]*1e6
+let ir4 = olv[200]/i2
+let ir10 = olv[260]/i2
+let ir100 = olv[350]/i2
+let x4 = xov[200]
+let x10 = xov[260]
+let x100 = xov[350]
+let iv100 = ivo[350]*1e6
 echo "iout_clamp_ua_4u = $&ic4"
 echo "iout_clamp_ua_10u = $&ic10"
 echo "iout_clamp_ua_100u = $&ic100"
+echo "iout_over_2u_4u = $&ir4"
+echo "iout_over_2u_10u = $&ir10"
+echo "iout_over_2u_100u = $&ir100"
+echo "ipd_v_4u = $&x4"
+echo "ipd_v_10u = $&x10"
+echo "ipd_v_100u = $&x100"
 echo "iva_ua_100u = $&iv100"
-let dfall = olv[0,391] - olv[1,392]
+let dfall = olv[0,349] - olv[1,350]
 let fall = vecmax(dfall)*1e6
 if fall < 0
   let fall = 0
@@ -312,7 +354,7 @@ let xmin = vecmin(xov)
 echo "ipd_min_v = $&xmin"
 
 * ---------- output impedance and compliance: V(IOUT) swept by VM ----------
-alterparam pks = 0
+alterparam pol = 0
 alterparam pkvm = 0.01
 foreach s 0 2
   alterparam pe0 = $s
@@ -320,13 +362,14 @@ foreach s 0 2
     alterparam pvm0 = -0.25
     set nvs = 55
   else
-    alterparam pvm0 = -0.37
-    set nvs = 82
+    alterparam pvm0 = -0.30
+    set nvs = 75
   end
   reset
   save all $svl
-  dc Vt -6 $nvs 1
-  if length(v(t)) < $nvs + 7
+  let nve = $nvs + 20
+  dc Vt -50 $&nve 1
+  if length(v(t)) < $nvs + 71
     echo "ERROR: output sweep at pe0 = $s ended early"
     quit 1
   end
@@ -337,7 +380,7 @@ foreach s 0 2
   let tvo = v(iout)
   let tio = i(vm)
   while j < nv
-    let ix = 6 + j
+    let ix = n0 + 20 + j
     let vo[j] = tvo[$&ix]
     let io[j] = tio[$&ix]
     let j = j + 1
@@ -414,15 +457,15 @@ foreach q 1 2 3 4
   alterparam pke = -0.333333333
   reset
   save all $svl
-  dc Vt -6 6.001 1
-  if length(v(t)) < 13
+  dc Vt -50 6.001 1
+  if length(v(t)) < 57
     echo "ERROR: sweep with VA moved ($vaq) ended early"
     quit 1
   end
   let tio = i(vm)
   let tva = v(va)
   foreach j 0 1
-    let ix = 6 + 6*$j
+    let ix = n0 + 6*$j
     if $j = 0
       set cur = at_2u
       let i2u = tio[$&ix]
