@@ -1,5 +1,6 @@
-* pl_amp: photocurrent amplifier, IOUT = 5 x I(IPD) with IPD held at VA - 0.23 V, clamp near 15 uA
+* pl_amp: photocurrent amplifier, IOUT = 5 x I(IPD) with IPD held 0.14..0.20 V below VA, IOUT clamped at 13..15 uA
 .subckt pl_amp VA VSS IPD NB IOUT
+* the CW* capacitors to VSS are estimated wire loads of the undrawn block
 
 * bias: cascode gate NC, PMOS bias PB (Ib from VA), follower gate VG1
 XNP0 P0S NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1      ; two Ib units in series, no cascode: NC needs no start-up
@@ -12,13 +13,13 @@ XCPB PB NC PBD VSS sg13_lv_nmos w=12u l=2u ng=1
 XMPB PB PB VA VA sg13_lv_pmos w=8u l=40u ng=1        ; 40 um long for low gds of its copies
 XNA VGD NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XCA VG1 NC VGD VSS sg13_lv_nmos w=12u l=2u ng=1
-XMA VG1 VG1 VA VA sg13_lv_pmos w=0.5u l=10u ng=1     ; dense diode: Vsg(MA) - Vsg(M1) sets VA - X
+XMA VG1 VG1 VA VA sg13_lv_pmos w=0.5u l=10u ng=1     ; dense diode: VA - X = Vsg(MA) - Vsg(M1), 0.14 V at ss_cold to 0.20 V at ff_hot
 CWB1 NC VSS 3f
 CWB2 PB VSS 4f
 CWB3 VG1 VSS 4f
 
 * flipped-voltage follower on X = IPD
-XM1 Y VG1 IPD IPD sg13_lv_pmos w=4u l=2u ng=2        ; I1 ~ 1.1 Ib, weak inversion, own well at X
+XM1 Y VG1 IPD IPD sg13_lv_pmos w=4u l=2u ng=2        ; I1 = Y sink - I(MP) ~ 1.1 Ib = Ib + I(M4)/5: IOUT offset 1..7 nA; weak inversion, own well at X
 XNY1 YS1 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1      ; Y sink: four stacks of two Ib units, ~2 Ib
 XNY2 Y NB YS1 VSS sg13_lv_nmos w=1u l=4u ng=1        ; stacked: I(M1) hardly follows V(Y)
 XNY3 YS2 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -62,19 +63,20 @@ XNKB K NB KS VSS sg13_lv_nmos w=1u l=4u ng=1         ; the upper one keeps V(K) 
 XMG GC K VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1      ; gain stage, Ib from MP2: K stays put as GC swings
 XMP2 GC PB VA VA sg13_lv_pmos w=8u l=40u ng=1        ; Ib pull-up on GC
 XMC IOUT GC H H sg13_lv_pmos w=80u l=0.5u ng=16      ; output cascode
-XC2 GC K cap_cmim w=34u l=34u                        ; ~1.7 pF Miller, dominant pole of the cascode loop
+XC2 GC KZ cap_cmim w=58u l=58u                       ; ~5 pF Miller, dominant pole of the cascode loop
+XRZ KZ K VSS rhigh w=0.5u l=27u b=9                  ; ~750 kOhm: C2 zero near 1/gm(MG), below 1/gm(M4)
 CWK K VSS 2f
 CWGC GC VSS 3f
 CWO IOUT VSS 5f
 
-* clamp: one finger of an M2 unit into RW; MD opens into Y once W passes X
+* clamp: a replica of the M2 unit into RW; MD opens into Y once W passes X
 XMS W GP VA VA sg13_lv_pmos w=80u l=2.5u ng=2        ; replica of the M2 unit: I(MS) = I(M2)
-XRW W VSS VSS rppd w=0.5u l=54u b=9                 ; ~280 kOhm, folded ten times
+XRW W VSS VSS rppd w=0.5u l=54u b=9                 ; ~280 kOhm, folded ten times: W reaches X at IOUT 13..15 uA
 XMD Y VG1 W VA sg13_lv_pmos w=4u l=2u ng=2          ; copy of M1, well on VA: with W near VSS a well on W would take current from Y
 CWW W VSS 3f
 
 * IPD hold: MH sources the excess photocurrent once X falls ~0.4 V below VA
-XMU VH IPD VA VA sg13_lv_pmos w=0.5u l=8u ng=1       ; off at VA - X = 0.23 V, on Ib at ~0.4 V
+XMU VH IPD VA VA sg13_lv_pmos w=0.5u l=8u ng=1       ; off at VA - X <= 0.2 V, on Ib at ~0.4 V
 XNVH VH NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; holds VH at VSS in normal work
 XMH VA VH IPD VSS sg13_lv_nmos w=50u l=0.5u ng=10    ; 100 uA with VH at VA, IPD above 0.3 V
 CWVH VH VSS 2f
