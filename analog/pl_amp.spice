@@ -19,7 +19,7 @@ CWB2 PB VSS 4f
 CWB3 VG1 VSS 4f
 
 * flipped-voltage follower on X = IPD
-XM1 Y VG1 IPD IPD sg13_lv_pmos w=4u l=2u ng=2        ; I1 = Y sink - I(MP) ~ 1.1 Ib = Ib + I(M4)/5: IOUT offset 1..7 nA; weak inversion, own well at X
+XM1 Y VG1 IPD IPD sg13_lv_pmos w=4.6u l=2u ng=2       ; I1 = Y sink - I(MP) ~ 1.1 Ib = Ib + I(M4)/5: IOUT offset 1..7 nA; weak inversion, own well at X
 XNY1 YS1 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1      ; Y sink: four stacks of two Ib units, ~2 Ib
 XNY2 Y NB YS1 VSS sg13_lv_nmos w=1u l=4u ng=1        ; stacked: I(M1) hardly follows V(Y)
 XNY3 YS2 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
@@ -57,7 +57,7 @@ XNH5 HB5 NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XCH5 H NC HB5 VSS sg13_lv_nmos w=12u l=2u ng=1
 
 * regulated cascode holding H at V(X)
-XM4 K VG1 H H sg13_lv_pmos w=1.85u l=2u ng=1         ; M1's density at Ib/2: H = X
+XM4 K VG1 H H sg13_lv_pmos w=2.13u l=2u ng=1         ; M1's density at Ib/2: H = X
 XNKA KS NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; two Ib units in series fix I(M4) near Ib/2
 XNKB K NB KS VSS sg13_lv_nmos w=1u l=4u ng=1         ; the upper one keeps V(K) off the lower one
 XMG GC K VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1      ; gain stage, Ib from MP2: K stays put as GC swings
@@ -72,7 +72,7 @@ CWO IOUT VSS 5f
 * clamp: a replica of the M2 unit into RW; MD opens into Y once W passes X
 XMS W GP VA VA sg13_lv_pmos w=80u l=2.5u ng=2        ; replica of the M2 unit: I(MS) = I(M2)
 XRW W VSS VSS rppd w=0.5u l=54u b=9                 ; ~280 kOhm, folded ten times: W reaches X at IOUT 13..15 uA
-XMD Y VG1 W VA sg13_lv_pmos w=4u l=2u ng=2          ; copy of M1, well on VA: with W near VSS a well on W would take current from Y
+XMD Y VG1 W VA sg13_lv_pmos w=4.6u l=2u ng=2         ; copy of M1, well on VA: with W near VSS a well on W would take current from Y
 CWW W VSS 3f
 
 * IPD hold: MH sources the excess photocurrent once X falls ~0.4 V below VA

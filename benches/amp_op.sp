@@ -3,64 +3,94 @@ amp_op: pl_amp operating points on pl_rail, loaded by pl_ring's input
 * bias_op (G1 = VL, G2 = VSS, N1 = N2 = VL/2), so its regulated input sink is the
 * amplifier's load; Bvm between IOUT and IIN sets V(IOUT) - V(IIN) and VM senses IOUT.
 *
-* Every figure comes from a DC sweep of Vt, each point started from the one before.
-* Points t = -50..-1 are a lead-in to the first point of the analysis (t = 0), figures use
-* t >= 0 only. From t = -50 to -10 the supplies rise from zero (s = 0..1) at 20 nA with
-* the rail, the amplifier (on an ideal 0.95 V and a local NB diode) and the ring (on an
-* ideal VL) apart; from -10 to 0 r goes 0 to 1, and at r = 1 the amplifier runs on the
-* rail's VA (Bva, with Breta drawing its current from the rail) and NB, and the ring on
-* VL (Bvl, Bret). The first op starts from amp_start's guesses.
-* Parameters of an analysis: Iph = 20 nA x 10^(pe0 r + pke t), plus with pol = 1 a ramp
-* of 10 nA a point to 4 uA (t = 200), 100 nA a point to 10 uA (t = 260) and 1 uA a point
-* to 100 uA (t = 350): the clamp's onset needs the fine steps to converge,
-* V(IOUT) - V(IIN) going to pvm0 over t = 0..20, then pvm0 + pkvm (t - 20), VA = V(rail's VA) + psh0, or pva when pabs = 1.
+* Every figure comes from one DC sweep of Vt (t = -40..2226), each point started from the
+* one before, so there is one op from scratch: at t = -40, with the rail at full supply
+* and the amplifier's and ring's own supplies at zero. From t = -40 to 0 the amplifier's
+* ideal 0.95 V, its local NB diode's current, the ring's ideal VL and Iph (2 uA) rise
+* from zero (s = 0..1) with the three blocks apart (r = 0). At r = 1 the amplifier runs
+* on the rail's VA (Bva, with Breta drawing its current from the rail) and NB, and the
+* ring on VL (Bvl, Bret). Joined, or apart at full supply, the first op fails at one
+* corner or another, and which one changes with any edit; separate sweeps after a reset
+* fail the same way.
+* Schedule (t: what moves; figures at the points named)
+*   -40..0     s 0 -> 1
+*   0..10      r 0 -> 1 at 2 uA
+*   10..16     Iph 2 uA -> 20 nA, 1/3 decade a point: the 7 currents
+*   16..85     VA moved at 20 nA and 2 uA: -50 mV (points 21, 27), +50 mV (37, 43),
+*              0.90 V (53, 59), 1.00 V (69, 75)
+*   85..190    20 nA: V(IOUT) - V(IIN) from -0.25 V to +0.25 V in 10 mV points (105..155)
+*   190..336   2 uA: V(IOUT) - V(IIN) from -0.30 V to +0.25 V in 10 mV points (216..271);
+*              lower, or higher with the way back, the sweep fails at ff_hot (V(IOUT)
+*              above X there), so compl_hi_mv is at most V(IIN) + 250 mV
+*   336..1876  VA to the ideal 0.95 V (u 1 -> 0; with NB and VL also moved, r, the
+*              sweep fails at ff_hot), Iph 2 -> 100 uA in steps of 0.26 % (the clamp's
+*              onset needs them), VA back to the rail's (u 0 -> 1). Upward on the
+*              rail's VA the sweep fails near 3 uA at ss_cold, and converges on an
+*              ideal VA.
+*   1876..2226 overload, down: 100 -> 10 uA in 1 uA points, -> 4 uA in 100 nA points,
+*              -> 2 uA in 10 nA points
 *
 * Figures
 *   sat_min_mv_20n, sat_min_mv_2u   least |vds| - |vdsat| over the devices in plist and
 *       nlist (mV); the clamp and hold devices, off in normal work, and the triode halves
 *       of the series stacks (XNP0, XNKA, XNY1, 3, 5, 7) are printed apart
+*   x_va_mv_20n, x_va_mv_2u   V(IPD) - VA
 *   ratio_k_<I>, ratio_flat_pct, ratio_resid_pct   IOUT / (5 Iph) at 7 currents; the
 *       flatness of (IOUT - c) / (5 Iph) and the worst residual of the fit IOUT = g Iph + c
 *       (weights 1/Iph)
 *   pd_move_mv            max - min of V(IPD) over the 7 currents
 *   iva_ua_20n, iva_ua_2u, iva_ua_100u   current drawn by pl_amp from VA
 *   iin_min_v, iin_max_v  the ring's input pin over the 7 currents
-*   x_va_mv_20n, x_va_mv_2u   V(IPD) - VA
 *   iout_clamp_ua_<I>, iout_over_2u_<I>, ipd_v_<I>   IOUT, IOUT over IOUT at 2 uA, and
 *       V(IPD) at Iph = 4, 10, 100 uA
 *   iout_fall_ua          largest fall of IOUT between successive points of 2..100 uA
 *   ipd_min_v             least V(IPD) over 2..100 uA
 *   zout_err_pct_<I>      (IOUT at V(IOUT) = 0.2 V - IOUT at 0.6 V) / IOUT, 20 nA and 2 uA
 *   compl_lo_mv, compl_hi_mv   V(IOUT) range where IOUT stays within 0.1 % of its value
-*       at 0.4 V (2 uA, 10 mV steps from about 80 mV: lower, the sweep fails at ff_hot)
+*       at 0.4 V (2 uA)
 *   sat_min_mv_<I>_vam50 / _vap50, ratio_2u20n_vam50 / _vap50   VA moved by -50 / +50 mV
 *   sat_min_mv_window, ratio_2u20n_va090 / _va100   VA set to 0.90 and 1.00 V
 
 .include $ROOT/benches/photodiode.sp
-.param npre=10 nramp=40 s0=0.6
-.param pe0=2 pke=0 pol=0 pvm0=0 pkvm=0 psh0=0 pabs=0 pva=0.9
 
 Vdd vdd 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 20k
 XRAIL vdd 0 vref vl var nb pl_rail
 Vt t 0 0
-Bs s 0 V = {s0} + (1 - {s0})*min(max((v(t) + {npre} + {nramp})/{nramp}, 0), 1)
-Br r 0 V = min(max((v(t) + {npre})/{npre}, 0), 1)
-Btp tp 0 V = max(v(t), 0)
-Btq tq 0 V = 350 - max(v(t), 0)
+* the amplifier's and ring's ideal supplies from zero, t = -40..0
+Bs s 0 V = min(max((v(t) + 40)/40, 0), 1)
+
+* schedules
+Br r 0 V = pwl(v(t), -41, 0, 0, 0, 10, 1, 2230, 1)
+* VA alone, on the overload's way up: the ideal 0.95 V
+Bu u 0 V = pwl(v(t), -41, 0, 0, 0, 10, 1, 336, 1, 376, 0, 1866, 0, 1876, 1, 2230, 1)
+* ln(Iph / 1 uA)
+Blni lni 0 V = pwl(v(t), -41, 0.693147, 10, 0.693147, 16, -3.912023, 21, -3.912023,
++ 27, 0.693147, 37, 0.693147, 43, -3.912023, 53, -3.912023, 59, 0.693147, 69, 0.693147,
++ 75, -3.912023, 190, -3.912023, 196, 0.693147, 376, 0.693147, 1866, 4.605170, 2230, 4.605170)
+* Iph / 1 uA on the overload's way down
+Biov iov 0 V = pwl(v(t), -41, 100, 1876, 100, 1966, 10, 2026, 4, 2226, 2, 2230, 2)
+Bisw isw 0 V = v(t) < 1875.5 ? exp(v(lni)) : v(iov)
+Bpsh psh 0 V = pwl(v(t), -41, 0, 16, 0, 21, -0.05, 27, -0.05, 37, 0.05, 43, 0.05, 53, 0, 2230, 0)
+Bpabs pabs 0 V = pwl(v(t), -41, 0, 43, 0, 53, 1, 75, 1, 85, 0, 2230, 0)
+Bpva pva 0 V = pwl(v(t), -41, 0.9, 59, 0.9, 69, 1, 2230, 1)
+Bvmv vmv 0 V = pwl(v(t), -41, 0, 85, 0, 105, -0.25, 155, 0.25, 190, 0, 196, 0, 216, -0.3,
++ 271, 0.25, 336, 0, 2230, 0)
+
 Binbl 0 nbl I = 50n*v(s)
 XNBL nbl nbl 0 0 sg13_lv_nmos w=1u l=4u ng=1
 Bnb nba 0 V = (1 - v(r))*v(nbl) + v(r)*v(nb)
-Bva vas 0 V = (1 - v(r))*0.95*v(s) + v(r)*(v(var) + {psh0} + {pabs}*({pva} - v(var)))
+Bmva mva 0 V = v(u)*(v(var) + v(psh) + v(pabs)*(v(pva) - v(var)))
+Bva vas 0 V = (1 - v(u))*0.95*v(s) + v(mva)
 VIA vas va 0
-Breta var 0 I = v(r)*i(VIA)
+Breta var 0 I = v(u)*i(VIA)
 XPD ipd pl_pd iph=0 cj=2p
-Bph ipd 0 I = v(s)*20n*pwr(10, {pe0}*v(r) + {pke}*v(tp))
-+ + {pol}*(10n*min(v(tq), 200) + 100n*min(max(v(tq) - 200, 0), 60) + 1u*max(v(tq) - 260, 0))
+* a plain 2 uA source for the first op, and the schedule's change on top of it
+Bph ipd 0 I = 1u*v(isw)*v(s)
 XDUT va 0 ipd nba iout pl_amp
 VM iout im 0
-Bvm im iin V = {pvm0}*min(v(tp)/20, 1) + {pkvm}*max(v(tp) - 20, 0)
+Bvm im iin V = v(vmv)
 XRING vlr 0 iin outp outn pl_ring
 Bvl vlr0 0 V = (1 - v(r))*{vref}*v(s) + v(r)*v(vl)
 Vsn vlr0 vlr 0
@@ -70,11 +100,14 @@ Vg2 xring.g2 0 0
 Bn1 xring.n1 0 V = 0.5*v(vlr)
 Bn2 xring.n2 0 V = 0.5*v(vlr)
 
-
 .control
 set noaskquit
 * no transient operating point: a failed op must fail the run
 optran 1 1 1 0 10u 0
+* 1 TOhm from every node to ground (1 pA at 1 V, 5e-5 of 20 nA) and reltol 1e-3: without
+* both the first op fails at one corner or another, and which one changes with any edit
+option rshunt=1e12
+option reltol=1e-3
 set plist = ( xmp0 xmpc xmpb xma xm1 xmp xm2 xm3a xm3b xm3c xm3d xm3e xm4 xmp2 xmc xms )
 set nlist = ( xnp1 xmnc xnpb xcpb xna xca xny2 xny4 xny6 xny8 xmf xnh1 xch1 xnh2 xch2 xnh3 xch3 xnh4 xch4 xnh5 xch5 xnkb xmg )
 set offp = ( xmd xmu )
@@ -82,8 +115,8 @@ set offn = ( xnp0 xnka xny1 xny3 xny5 xny7 xnvh xmh )
 set nodes = ( vg1 gp y h k gc nc pb pbd pb0 w vh )
 set mid = _
 set fail = 0
-let n0 = 50
-* the save list, given again after every reset
+* the supply ramp's points come first in every vector
+let o = 40
 set idp = ( xm1 xm4 xmp xmp2 xmd xm2 )
 set idn = ( xnpb xnkb xmg xmf )
 set svl = ( )
@@ -99,39 +132,34 @@ end
 foreach d $nlist $offn
   set svl = ( $svl @n.xdut.{$d}.nsg13_lv_nmos[vsat] )
 end
-* vectors that outlive each analysis's plot
 let smin = 0
-let base = 0
 let ipv = vector(7)
 let iov = vector(7)
 let vxv = vector(7)
 let viv = vector(7)
 let vav = vector(7)
-let i20 = 0
-let i2u = 0
-let va2u = 0
-let olv = vector(393)
-let xov = vector(393)
-let ivo = vector(393)
+let olv = vector(351)
+let xov = vector(351)
+let ivo = vector(351)
 let swin = 10
-let vsh = 0
-let izr = 0
 let lo = 1
 let hi = 0
 
-* ---------- 7 log-spaced currents, 2 uA down to 20 nA ----------
-alterparam pe0 = 2
-alterparam pke = -0.333333333
-reset
-save all $svl
-dc Vt -50 6.001 1
-if length(v(t)) < 57
+save v(t) v(r) v(isw) v(ipd) v(iin) v(iout) v(va) i(vm) i(via) i(vsn) v(xdut.w) v(xdut.gp) v(xdut.vh)
+foreach n $nodes
+  save v(xdut.{$n})
+end
+save $svl
+dc Vt -40 2226 1
+if length(v(t)) < 2267
   let nlen = length(v(t))
-  echo "ERROR: main sweep ended early, after $&nlen points"
+  echo "ERROR: sweep ended early, after $&nlen points"
   quit 1
 end
 let tr = v(r)
-let tt = v(tp)
+let tiph = v(isw)*1e-6
+
+* ---------- 7 log-spaced currents, 2 uA down to 20 nA ----------
 let tio = i(vm)
 let tx = v(ipd)
 let tin = v(iin)
@@ -141,14 +169,13 @@ let tib = @n.xdut.xnpb.nsg13_lv_nmos[ids]
 let tsn = i(vsn)
 let j = 0
 while j < 7
-  let ix = n0 + j
+  let ix = o + 10 + j
   let k = 6 - j
   if abs(tr[$&ix] - 1) > 1e-9
-    echo "ERROR: main sweep point $&j is not at r = 1"
+    echo "ERROR: main point $&j is not at r = 1"
     set fail = 1
   end
-  let e = 2 - tt[$&ix]/3
-  let ipv[k] = 20e-9*10^e
+  let ipv[k] = tiph[$&ix]
   let iov[k] = tio[$&ix]
   let vxv[k] = tx[$&ix]
   let viv[k] = tin[$&ix]
@@ -271,58 +298,31 @@ let vimax = vecmax(viv)
 echo "iin_min_v = $&vimin"
 echo "iin_max_v = $&vimax"
 
-* ---------- overload: 2 uA to 100 uA in 1 uA steps ----------
-alterparam pke = 0
-alterparam pol = 1
-reset
-save all $svl
-dc Vt -50 350 1
-if length(v(t)) < 401
-  let nlen = length(v(t))
-  echo "ERROR: overload sweep ended early, after $&nlen points"
-  let nl1 = nlen - 1
-  let nl8 = nlen - 8
-  let dv = v(ipd)
-  print dv[$&nl8,$&nl1]
-  let dv = v(xdut.w)
-  print dv[$&nl8,$&nl1]
-  let dv = v(xdut.vh)
-  print dv[$&nl8,$&nl1]
-  let dv = v(xdut.y)
-  print dv[$&nl8,$&nl1]
-  let dv = v(xdut.gp)
-  print dv[$&nl8,$&nl1]
-  let dv = i(vm)
-  print dv[$&nl8,$&nl1]
-  quit 1
-end
-let tio = i(vm)
-let tx = v(ipd)
-let tiva = -i(via)
-let tva = v(va)
+* ---------- overload, down from 100 uA ----------
 let tw = v(xdut.w)
 let tgp = v(xdut.gp)
 let tvh = v(xdut.vh)
 let j = 0
 while j < 351
-  let ix = n0 + 350 - j
+  let ix = o + 2226 - j
   let olv[j] = tio[$&ix]
   let xov[j] = tx[$&ix]
   let ivo[j] = -tiva[$&ix]
   let j = j + 1
 end
 foreach j 50 100 200 220 260 270 290 350
-  let ix = n0 + 350 - $j
+  let ix = o + 2226 - $j
   let icl = tio[$&ix]*1e6
+  let ipu = tiph[$&ix]*1e6
   let vx = tx[$&ix]
   let vw = tw[$&ix]
   let vgp = tgp[$&ix]
   let vh = tvh[$&ix]
   let vaa = tva[$&ix]
   let ivaa = -tiva[$&ix]*1e6
-  echo "info overload point $j: IOUT $&icl uA, IPD $&vx V, W $&vw V, GP $&vgp V, VH $&vh V, VA $&vaa V, I(VA) $&ivaa uA"
+  echo "info overload Iph $&ipu uA: IOUT $&icl uA, IPD $&vx V, W $&vw V, GP $&vgp V, VH $&vh V, VA $&vaa V, I(VA) $&ivaa uA"
 end
-* 4, 10 and 100 uA are points 200, 260 and 350
+* 4, 10 and 100 uA are overload points 200, 260 and 350
 let i2 = olv[0]
 let ic4 = olv[200]*1e6
 let ic10 = olv[260]*1e6
@@ -353,34 +353,22 @@ echo "iout_fall_ua = $&fall"
 let xmin = vecmin(xov)
 echo "ipd_min_v = $&xmin"
 
-* ---------- output impedance and compliance: V(IOUT) swept by VM ----------
-alterparam pol = 0
-alterparam pkvm = 0.01
+* ---------- output impedance and compliance ----------
+let tvo = v(iout)
 foreach s 0 2
-  alterparam pe0 = $s
   if $s = 0
-    alterparam pvm0 = -0.25
-    set nvs = 55
+    set nvs = 50
+    let i0 = 105
   else
-    alterparam pvm0 = -0.30
-    set nvs = 75
-  end
-  reset
-  save all $svl
-  let nve = $nvs + 20
-  dc Vt -50 $&nve 1
-  if length(v(t)) < $nvs + 71
-    echo "ERROR: output sweep at pe0 = $s ended early"
-    quit 1
+    set nvs = 55
+    let i0 = 216
   end
   let nv = $nvs + 1
   let vo = vector(nv)
   let io = vector(nv)
   let j = 0
-  let tvo = v(iout)
-  let tio = i(vm)
   while j < nv
-    let ix = n0 + 20 + j
+    let ix = o + i0 + j
     let vo[j] = tvo[$&ix]
     let io[j] = tio[$&ix]
     let j = j + 1
@@ -426,52 +414,40 @@ foreach s 0 2
     echo "compl_hi_mv = $&himv"
   end
 end
-alterparam pe0 = 2
-alterparam pvm0 = 0
-alterparam pkvm = 0
 
 * ---------- VA moved: -50 mV, +50 mV, to 0.90 V and to 1.00 V ----------
 foreach q 1 2 3 4
   if $q = 1
     set vaq = vam50
-    alterparam psh0 = -0.05
-    alterparam pabs = 0
+    let i2p = 27
+    let i20p = 21
   end
   if $q = 2
     set vaq = vap50
-    alterparam psh0 = 0.05
-    alterparam pabs = 0
+    let i2p = 37
+    let i20p = 43
   end
   if $q = 3
     set vaq = va090
-    alterparam psh0 = 0
-    alterparam pabs = 1
-    alterparam pva = 0.90
+    let i2p = 59
+    let i20p = 53
   end
   if $q = 4
     set vaq = va100
-    alterparam psh0 = 0
-    alterparam pabs = 1
-    alterparam pva = 1.00
+    let i2p = 69
+    let i20p = 75
   end
-  alterparam pke = -0.333333333
-  reset
-  save all $svl
-  dc Vt -50 6.001 1
-  if length(v(t)) < 57
-    echo "ERROR: sweep with VA moved ($vaq) ended early"
-    quit 1
-  end
-  let tio = i(vm)
-  let tva = v(va)
+  let i2x = o + i2p
+  let i20x = o + i20p
+  let i2u = tio[i2x]
+  let i20 = tio[i20x]
   foreach j 0 1
-    let ix = n0 + 6*$j
     if $j = 0
       set cur = at_2u
-      let i2u = tio[$&ix]
+      let ix = o + i2p
     else
       set cur = at_20n
-      let i20 = tio[$&ix]
+      let ix = o + i20p
     end
     let smin = 10
     set sname = none
@@ -495,21 +471,6 @@ foreach q 1 2 3 4
     let vanow = tva[$&ix]
     let ionow = tio[$&ix]*1e9
     echo "info VA $&vanow V, Iph $cur: least margin $&sminmv mV at $sname, IOUT $&ionow nA"
-    foreach n $nodes
-      let tv = v(xdut.{$n})
-      let vn = tv[$&ix]
-      echo "info VA $&vanow V, Iph $cur: $n $&vn V"
-    end
-    foreach d $idp
-      let tv = @n.xdut.{$d}.nsg13_lv_pmos[ids]
-      let vn = tv[$&ix]*1e9
-      echo "info VA $&vanow V, Iph $cur: I($d) $&vn nA"
-    end
-    foreach d $idn
-      let tv = @n.xdut.{$d}.nsg13_lv_nmos[ids]
-      let vn = tv[$&ix]*1e9
-      echo "info VA $&vanow V, Iph $cur: I($d) $&vn nA"
-    end
     if $q < 3
       if $j = 0
         echo "sat_min_mv_2u$mid$vaq = $&sminmv"
@@ -525,8 +486,6 @@ foreach q 1 2 3 4
   let dr = 100*((i2u/i20)/base - 1)
   echo "ratio_2u20n$mid$vaq = $&dr"
 end
-alterparam psh0 = 0
-alterparam pabs = 0
 let swinmv = swin*1000
 echo "sat_min_mv_window = $&swinmv"
 
