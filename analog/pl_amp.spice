@@ -60,11 +60,11 @@ XCH5 H NC HB5 VSS sg13_lv_nmos w=12u l=2u ng=1
 XM4 K VG1 H H sg13_lv_pmos w=2.13u l=2u ng=1         ; M1's density at Ib/2: H = X
 XNKA KS NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; two Ib units in series fix I(M4) near Ib/2
 XNKB K NB KS VSS sg13_lv_nmos w=1u l=4u ng=1         ; the upper one keeps V(K) off the lower one
-XMG GC K VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1      ; gain stage, Ib from MP2: K stays put as GC swings
-XMP2 GC PB VA VA sg13_lv_pmos w=8u l=40u ng=1        ; Ib pull-up on GC
+XMG GC K VSS VSS sg13_lv_nmos w=1.2u l=20u ng=1      ; gain stage at 4 Ib: gm(MG) ~ 8 gm(M4), so C2 and RZ have a window
+XMP2 GC PB VA VA sg13_lv_pmos w=32u l=40u ng=1       ; 4 Ib pull-up on GC
 XMC IOUT GC H H sg13_lv_pmos w=80u l=0.5u ng=16      ; output cascode
 XC2 GC KZ cap_cmim w=58u l=58u                       ; ~5 pF Miller, dominant pole of the cascode loop
-XRZ KZ K VSS rhigh w=0.5u l=27u b=9                  ; ~750 kOhm: C2 zero near 1/gm(MG), below 1/gm(M4)
+XRZ KZ K VSS rhigh w=0.5u l=11u b=9                  ; ~300 kOhm: above 1/gm(MG), so C2's zero is in the left half-plane; well below 1/gm(M4)
 CWK K VSS 2f
 CWGC GC VSS 3f
 CWO IOUT VSS 5f
