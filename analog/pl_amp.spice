@@ -1,4 +1,4 @@
-* pl_amp: photocurrent amplifier, IOUT = 5 x I(IPD) with IPD held 0.14..0.20 V below VA, IOUT clamped at 13..15 uA
+* pl_amp: photocurrent amplifier, IOUT = 5 x I(IPD) with IPD held 0.14..0.20 V below VA, IOUT clamped at 13..16 uA
 .subckt pl_amp VA VSS IPD NB IOUT
 * the CW* capacitors to VSS are estimated wire loads of the undrawn block
 
@@ -71,7 +71,7 @@ CWO IOUT VSS 5f
 
 * clamp: a replica of the M2 unit into RW; MD opens into Y once W passes X
 XMS W GP VA VA sg13_lv_pmos w=80u l=2.5u ng=2        ; replica of the M2 unit: I(MS) = I(M2)
-XRW W VSS VSS rppd w=0.5u l=54u b=9                 ; ~280 kOhm, folded ten times: W reaches X at IOUT 13..15 uA
+XRW W VSS VSS rppd w=0.5u l=54u b=9                 ; ~280 kOhm, folded ten times: W reaches X at IOUT 13..16 uA
 XMD Y VG1 W VA sg13_lv_pmos w=4.6u l=2u ng=2         ; copy of M1, well on VA: with W near VSS a well on W would take current from Y
 CWW W VSS 3f
 

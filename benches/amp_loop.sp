@@ -83,6 +83,8 @@ Gr 0 xdut.gc kac 0 0
 
 .control
 option noinit
+* no transient operating point: a failed op must fail the run
+optran 1 1 1 0 10u 0
 set noaskquit
 * counts: lead, step spacing (must match the PWL above), final window, settled window
 let nlead = 10

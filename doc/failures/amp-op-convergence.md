@@ -1,33 +1,34 @@
-# amp_op: operating points that do not converge
+# amp_op and gain: operating points that do not converge
 
 ## Seen
 
-`signoff sim signoff/pl_amp.toml amp_op --corner C` with pl_rail from the rail branch:
+`signoff sim signoff/pl_amp.toml amp_op --corner C` and `signoff sim
+signoff/pace_lumen.toml gain --corner C`, pl_rail from the rail branch:
 
-- The first op of a sweep (rail, amplifier and held ring at once) fails at ss_cold in
-  the committed bench before this change, and in later versions at tt, ss_cold, ff_cold
-  or ff_hot depending on the node order, the starting current and whether a reset came
-  before it. Runs of the same circuit passed and failed with one added B source.
-- Apart, each piece converges from scratch at ss_cold: pl_rail alone, pl_amp on an
-  ideal 0.95 V into the held ring.
-- A lead-in that raises the amplifier's and ring's supplies from zero fails at 5 % of
-  the supply at ss_cold; from 50 % it fails at 54 %.
+- The first op of the joined circuit (rail, amplifier and held ring) failed at ss_cold
+  in the committed bench. With the blocks apart at full supply (r = 0) it failed at tt,
+  ss_cold, ff_cold or ff_hot, and the corner moved with the node order, the starting
+  current, an added B source, a reset before it, or M1's width.
+- Apart, each block converges from scratch at ss_cold and ff_cold: pl_rail alone, and
+  pl_amp on an ideal 0.95 V into the held ring.
+- Ramping every supply from zero failed at 5 % of the supply at ss_cold.
 - The overload sweep upward from 2 uA fails near 2.97 uA at ss_cold on the rail's VA
-  (I(VA) 18..20 uA as the hold turns on), and converges on an ideal 0.95 V VA. In the
+  (I(VA) 18..20 uA as the hold turns on) and converges on an ideal 0.95 V VA. In the
   earlier design at ff_hot VA stepped from 0.927 to 0.838 V at the same point.
-- The compliance sweep at 2 uA from V(IOUT) = 10 mV fails at ff_cold and ff_hot.
+- Moving NB and VL back to the ideal sources at 2 uA fails at ff_hot; V(IOUT) more than
+  0.25 V above V(IIN) at 2 uA, with the way back, fails at ff_hot.
 
-## Fix so far
+## Fix
 
-The bench starts at 60 % of the amplifier's and ring's supplies with r = 0 and ramps
-both up, the overload sweep runs down from 100 uA (IOUT is monotonic on that path), and
-the compliance sweep starts near 80 mV. With these, full runs pass at tt and ss_hot;
-ss_cold passes every sweep but the 20 nA compliance sweep's first op; ff_cold and
-ff_hot were not rerun after the compliance change.
+Each bench is one continued DC sweep with one op from scratch. The rail starts at full
+supply and the amplifier's and ring's own ideal supplies, NB current and Iph rise from
+zero in 40 points (20 in gain), then the blocks are joined. Both benches carry
+`rshunt=1e12` (1 pA at 1 V, 5e-5 of 20 nA) and `reltol=1e-3`. The overload goes up on
+the ideal VA alone in 0.26 % steps and is measured on the way down; the compliance
+sweeps stop at V(IIN) + 0.25 V.
 
-## Still open
+## Shown fixed
 
-A first op that converges at every corner. The gain bench shows what works there: the
-first op at 2 uA with the rail, amplifier and ring apart, a plain current source for
-Iph and fixed ring holds, then one continued sweep (40 of 40 seeds). amp_op should be
-one continued sweep in that form, with no reset between its parts.
+amp_op runs op_*36 (and op_tt37 after the cascode change) and gain5_* pass at all five
+corners; gain over 40 seeds at tt has no void seed and gives 0.442 % both with
+reltol 1e-4 (before the ramp) and 1e-3.
