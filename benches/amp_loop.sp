@@ -8,7 +8,7 @@ amp_loop: pl_amp loop stability (FVF loop, regulated-cascode loop) and small-sig
 * transconductance, the loop broken for AC only (the DC point is untouched).
 *   FVF loop (X -> M1 -> Y -> MF -> GP -> M2 -> X, Miller C1 on GP-X): M2's gm is
 *     cancelled by Gf, a VCCS driven by an AC-only copy of V(GP) - V(VA) (1 F in series,
-*     1e15 Ohm to VA: 0 V at DC, V(GP) - V(VA) above ~1e-16 Hz). A test current Iif (1 A AC) is driven
+*     1 GOhm to VA: 0 V at DC, V(GP) - V(VA) above ~1e-9 Hz). A test current Iif (1 A AC) is driven
 *     into X where M2's drain current enters; M2's gm would return -gm2*(V(GP) - V(VA)), so
 *     T = gm2*(V(GP) - V(VA)).
 *   Regulated-cascode loop (H -> M4 -> K -> MG -> GC -> MC -> H, Miller C2 on GC-K): MG's
@@ -74,17 +74,21 @@ Istp ipd 0 dc 0 pwl(0 0 {10*tauv} 0 {10.05*tauv} {dipv} {70*tauv} {dipv} {70.05*
 Iif va ipd dc 0 ac 0
 * M2's gm acts on V(GP) - V(VA): its AC copy is taken against VA (VA is the rail's, not ideal)
 Cf xdut.gp gpac 1
-Rf gpac va 1e15
+Rf gpac va 1e9
 Gf 0 ipd gpac va 0
 Iir xdut.gc 0 dc 0 ac 0
 Cr xdut.k kac 1
-Rr kac 0 1e15
+Rr kac 0 1e9
 Gr 0 xdut.gc kac 0 0
 
 .control
 option noinit
 * no transient operating point: a failed op must fail the run
 optran 1 1 1 0 10u 0
+* 1 TOhm from every node to ground (1 pA at 1 V) and reltol 1e-3, as in amp_op: without
+* them the op inside ac runs out of iterations at ss_hot, 2 uA
+option rshunt=1e12
+option reltol=1e-3
 set noaskquit
 * counts: lead, step spacing (must match the PWL above), final window, settled window
 let nlead = 10
