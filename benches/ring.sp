@@ -1,44 +1,52 @@
-ring: pl_ring period against an ideal input current at 7 points (review finding R1)
+ring: pl_ring period at seven input currents, on pl_rail's VL, loaded by pl_shift (review findings R1, R13, R14)
 *
-* pl_ring on an ideal VL = {vref} with an ideal current Is into IIN at 7 log-spaced
-* points 0.1 .. 10 uA (the source carries a clamp diode to ~1 V standing for the
-* amplifier's output compliance, so the operating point cannot park IIN at volts).
-* OUTP and OUTN each carry 10 fF and the gate of an NMOS w=2u l=0.13u (the level
-* shifter's input). Each point is one transient from the kicked operating point
-* (stage 1's node N1 held at VSS), step 1/400 of the nominal period (internal step at
-* most 1/800: coarser steps stall on the input node); it settles NSET
-* OUTP rising edges (at VL/2) and measures the period over the next NMEAS; fewer
-* edges than that is an ERROR and the point's figures are left out.
-* Prints, per point k: is_k, f_k (Hz), norm_k = T*Is/(3*C*VL) with C = CNOM, the
-* nominal design capacitance a stage (cap_cmim 54u x 54u: 2916 um2 x 1.5 fF/um2 +
-* 216 um x 0.04 fF/um). Then flat_pct = 100*(max - min)/mean of norm_k, and the
-* least-squares line T*Is = a + b*Is over the 7 points (T = a/Is + 6*td, each point
-* weighted by its relative error): gain_err_pct = 100*(a/(3*CNOM*VL) - 1) and
-* td_ns = b/6. ivl_10u_ua: mean current from VL over the measured periods at 10 uA.
+* pl_ring runs from pl_rail's VL (VDD {vdd}, VREF {vref} through 20 kOhm, as in the
+* channel); its input current comes from an ideal sink on a PMOS diode on VA, copied
+* into IIN by a second PMOS, and is measured where it enters IIN; OUTP and OUTN drive
+* pl_shift on VDD with 20 fF on its output. Seven log-spaced currents 0.1 .. 10 uA
+* (5 x 20 nA .. 5 x 2 uA), each its own transient from the operating point with stage 1's
+* node held at VSS (.ic). A point stops once OUTP has risen NSET + NMEAS + 1 times
+* (stop when, then resume, one stop a crossing), its old fixed length as the limit; it
+* settles NSET periods and averages NMEAS whole periods between counted OUTP edges.
+* Fewer edges, or two half-windows whose periods differ by more than 0.05 %, is an
+* ERROR and the point's figures are left out.
+* Figures, per point k: is_k (measured input current), f_k, norm_k = T Is / (3 C VL)
+* with C = CNOM and VL the measured mean. Then inl_pct (weighted line f = a Is + b,
+* weight 1/Is, worst |f - (a Is + b)| / (a Is)), flat_pct (range of norm_k over its
+* mean), td_ns and gain_err_pct (least squares T Is = a + 6 td Is), ivl_ua_10u (mean
+* VL current into the ring at 10 uA) and ivl_over_is_100n (the same over Is at 100 nA).
 .param cnom = 4.383e-12
-.param nset = 3
-.param nmeas = 10
+.param nset = 2
+.param nmeas = 4
 .csparam cnomc = {cnom}
 .csparam nsetc = {nset}
 .csparam nmeasc = {nmeas}
-.csparam vlc = {vref}
 
-Vl vl 0 dc {vref}
-Iin 0 iin dc 1u
-Dcl iin vcl dclamp
-Vcl vcl 0 dc 0.5
-.model dclamp d is=1e-14
-Xring vl 0 iin outp outn pl_ring
-Cop outp 0 10f
-Con outn 0 10f
-XLP 0 outp 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XLN 0 outn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-.ic v(xring.n1)=0
-.nodeset v(iin)=0.56 v(xring.d)=0.25 v(xring.pd)=0.4 v(xring.vcn)=0.34 v(xring.vcp)=0.21
-.save v(outp) i(vl)
+Vdd vdd 0 dc {vdd}
+Vref vref_src 0 dc {vref}
+Rref vref_src vref 20k
+Xrail vdd 0 vref vl va nb pl_rail
+Vvl vl vlr 0
+Xring vlr 0 iin outp outn pl_ring
+Xsh vdd 0 outp outn fout pl_shift
+Cf fout 0 20f
+
+* input: the ideal sink sets the current of a PMOS diode on VA; its twin sources it
+* into IIN through the probe Vis
+XMD pg pg va va sg13_lv_pmos w=10u l=2u ng=2
+XMO is pg va va sg13_lv_pmos w=10u l=2u ng=2
+Ii pg 0 dc 1u
+Vis is iin 0
+
+.ic v(xring.n1)=0 v(xring.n2)=0.75 v(xring.n3)=0 v(xring.g1)=0 v(xring.g2)=0 v(xring.g3)=0.75
+.nodeset v(vl)=0.749 v(va)=0.994 v(nb)=0.202 v(xrail.g)=0.62 v(xrail.vg1)=0.31
++ v(xrail.vga)=0.48 v(xrail.ga)=0.75 v(iin)=0.375 v(xring.d)=0.135 v(xring.pd)=0.456
++ v(xring.vgh)=0.448 v(xring.vgl)=0.193 v(xring.rn)=0.187 v(xring.rp)=0.561 v(xring.z)=0.188
+.save v(outp) v(vl) i(Vvl) i(Vis)
 
 .control
 set noaskquit
+optran 1 1 1 0 1u 0
 let il = vector(7)
 let il[0] = 1e-7
 let il[1] = 2.15443e-7
@@ -47,76 +55,166 @@ let il[3] = 1e-6
 let il[4] = 2.15443e-6
 let il[5] = 4.64159e-6
 let il[6] = 1e-5
+let cn = cnomc
 let nset = nsetc
 let nmeas = nmeasc
-let vlv = vlc
-let cn = cnomc
-let vth = vlv / 2
-let rise1 = nset + 1
-let rise2 = nset + 1 + nmeas
-set r1 = $&rise1
-set r2 = $&rise2
-let tper = vector(7)
-let ok = vector(7)
-let nok = 0
-let ivl10 = -1
+let need = nset + nmeas + 1
+let r1 = nset + 1
+let rh = nset + 1 + nmeas / 2
+let r2 = nset + 1 + nmeas
+set r1s = $&r1
+set rhs = $&rh
+set r2s = $&r2
+set needs = $&need
+let vlnom = 0.75
+let vth = vlnom / 2
+let vhi = 0.8 * vlnom
+let vlo = 0.2 * vlnom
+set vths = $&vth
+set vhis = $&vhi
+set vlos = $&vlo
+set fail = 0
+set nok = 0
+set tlist = ( )
+set ilist = ( )
+set vlist = ( )
+set ivl0 = -1
+set ivl6 = -1
+
 let k = 0
 while k < 7
   let is = il[k]
-  alter Iin dc = $&is
-  let tnom = 3 * cn * vlv / is
+  set iss = $&is
+  set kk = $&k
+  alter Ii dc = $&is
+  let tnom = 3 * cn * vlnom / is
   let tstep = tnom / 400
-  let tmax = tnom / 800
-  let tstop = (nset + nmeas + 1.5) * tnom * 1.15
-  tran $&tstep $&tstop 0 $&tmax
+  let tmax = tnom / 1600
+  let tlim = (nset + nmeas + 1.5) * tnom * 1.15
+  set tlims = $&tlim
+  delete all
+  stop when v(outp) > $vhis
+  tran $&tstep $&tlim 0 $&tmax
+  * one stop per OUTP rise: count them, re-arm on the fall
+  let nr = 0
+  set more = 1
+  while $more = 1
+    let tl = time[length(time) - 1]
+    set more = 0
+    if tl < $tlims
+      let nr = nr + 1
+      if nr < $needs
+        set more = 1
+      end
+    end
+    if $more = 1
+      delete all
+      stop when v(outp) < $vlos
+      resume
+      delete all
+      stop when v(outp) > $vhis
+      resume
+    end
+  end
+  delete all
   let ta = -1
+  let th = -1
   let tb = -1
-  meas tran ta when v(outp)=$&vth rise=$r1
-  meas tran tb when v(outp)=$&vth rise=$r2
-  if ta > 0 and tb > ta
-    let tper[k] = (tb - ta) / nmeas
-    let ok[k] = 1
-    let nok = nok + 1
-    let fk = 1 / tper[k]
-    let normk = tper[k] * is / (3 * cn * vlv)
-    echo "is_$&k = $&is"
-    echo "f_$&k = $&fk"
-    echo "norm_$&k = $&normk"
-    if k = 6
-      let ivl = -i(vl)
-      meas tran ivlm avg ivl from=$&ta to=$&tb
-      let ivl10 = ivlm * 1e6
+  meas tran ta when v(outp)=$vths rise=$r1s
+  meas tran th when v(outp)=$vths rise=$rhs
+  meas tran tb when v(outp)=$vths rise=$r2s
+  set okp = 0
+  if ta > 0
+    if th > ta
+      if tb > th
+        set okp = 1
+      end
+    end
+  end
+  if $okp = 1
+    let t1 = (th - ta) / (rh - r1)
+    let t2 = (tb - th) / (r2 - rh)
+    let drift = abs(t2 - t1) / t1 * 100
+    if drift > 0.05
+      echo "ERROR: Is = $iss: the two half-windows' periods differ by $&drift %"
+      set okp = 0
     end
   else
-    echo "ERROR: fewer than $r2 OUTP rising edges at Is = $&is"
+    echo "ERROR: Is = $iss: fewer than $needs OUTP rises before $tlims s"
   end
-  destroy
+  if $okp = 1
+    let tper = (tb - ta) / nmeas
+    let ivl = -i(Vvl)
+    let iis = i(Vis)
+    let vlv = v(vl)
+    meas tran iavg avg iis from=$&ta to=$&tb
+    meas tran ivlavg avg ivl from=$&ta to=$&tb
+    meas tran vlavg avg vlv from=$&ta to=$&tb
+    let fk = 1 / tper
+    let normk = tper * iavg / (3 * cn * vlavg)
+    echo "is_$kk = $&iavg"
+    echo "f_$kk = $&fk"
+    echo "norm_$kk = $&normk"
+    echo "vl_$kk = $&vlavg"
+    set tlist = ( $tlist $&tper )
+    set ilist = ( $ilist $&iavg )
+    set vlist = ( $vlist $&vlavg )
+    let x = $nok + 1
+    set nok = $&x
+    if k = 0
+      let x = ivlavg / iavg
+      set ivl0 = $&x
+    end
+    if k = 6
+      let x = ivlavg * 1e6
+      set ivl6 = $&x
+    end
+  else
+    set fail = 1
+  end
+  destroy all
   let k = k + 1
 end
-if nok = 7
-  let norm = tper * il / (3 * cn * vlv)
-  let nmax = vecmax(norm)
-  let nmin = vecmin(norm)
-  let nmean = mean(norm)
-  let flat = 100 * (nmax - nmin) / nmean
+
+if $fail = 0
+  setplot new
+  compose tp values $tlist
+  compose ip values $ilist
+  compose vp values $vlist
+  let fp = 1 / tp
+  let norm = tp * ip / (3 * cnomc * vp)
+  let flat = 100 * (vecmax(norm) - vecmin(norm)) / mean(norm)
   echo "flat_pct = $&flat"
-  * least squares y = a + b x, y = T*Is, x = Is
-  let y = tper * il
-  let sx = 7 * mean(il)
-  let sy = 7 * mean(y)
-  let sxx = 7 * mean(il * il)
-  let sxy = 7 * mean(il * y)
-  let bb = (7 * sxy - sx * sy) / (7 * sxx - sx * sx)
-  let aa = (sy - bb * sx) / 7
-  let gerr = 100 * (aa / (3 * cn * vlv) - 1)
-  let tdns = bb / 6 * 1e9
+  * weighted line f = a Is + b, weight 1/Is
+  let w = 1 / ip
+  let sw = sum(w)
+  let swi = sum(w * ip)
+  let swii = sum(w * ip * ip)
+  let swf = sum(w * fp)
+  let swif = sum(w * ip * fp)
+  let det = sw * swii - swi * swi
+  let aa = (sw * swif - swi * swf) / det
+  let bb = (swii * swf - swi * swif) / det
+  let res = abs(fp - (aa * ip + bb)) / (aa * ip) * 100
+  let inl = vecmax(res)
+  echo "inl_pct = $&inl"
+  * T Is = a + 6 td Is, plain least squares
+  let y = tp * ip
+  let n = length(ip)
+  let sx = sum(ip)
+  let sy = sum(y)
+  let sxx = sum(ip * ip)
+  let sxy = sum(ip * y)
+  let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+  let icpt = (sy - slope * sx) / n
+  let td = slope / 6 * 1e9
+  let gerr = 100 * (icpt / (3 * cnomc * mean(vp)) - 1)
+  echo "td_ns = $&td"
   echo "gain_err_pct = $&gerr"
-  echo "td_ns = $&tdns"
+  echo "ivl_ua_10u = $ivl6"
+  echo "ivl_over_is_100n = $ivl0"
 else
-  echo "ERROR: only $&nok of 7 points measured: no flatness or fit"
-end
-if ivl10 > 0
-  echo "ivl_10u_ua = $&ivl10"
+  echo "ERROR: only $nok of 7 points measured: no line, flatness or fit"
 end
 .endc
 .end
