@@ -1,20 +1,4 @@
-ring: pl_ring period at seven input currents, on pl_rail's VL, loaded by pl_shift (review findings R1, R13, R14)
-*
-* pl_ring runs from pl_rail's VL (VDD {vdd}, VREF {vref} through 20 kOhm, as in the
-* channel); its input current comes from an ideal sink on a PMOS diode on VA, copied
-* into IIN by a second PMOS, and is measured where it enters IIN; OUTP and OUTN drive
-* pl_shift on VDD with 20 fF on its output. Seven log-spaced currents 0.1 .. 10 uA
-* (5 x 20 nA .. 5 x 2 uA), each its own transient from the operating point with stage 1's
-* node held at VSS (.ic). A point stops once OUTP has risen NSET + NMEAS + 1 times
-* (stop when, then resume, one stop a crossing), its old fixed length as the limit; it
-* settles NSET periods and averages NMEAS whole periods between counted OUTP edges.
-* Fewer edges, or two half-windows whose periods differ by more than 0.05 %, is an
-* ERROR and the point's figures are left out.
-* Figures, per point k: is_k (measured input current), f_k, norm_k = T Is / (3 C VL)
-* with C = CNOM and VL the measured mean. Then inl_pct (weighted line f = a Is + b,
-* weight 1/Is, worst |f - (a Is + b)| / (a Is)), flat_pct (range of norm_k over its
-* mean), td_ns and gain_err_pct (least squares T Is = a + 6 td Is), ivl_ua_10u (mean
-* VL current into the ring at 10 uA) and ivl_over_is_100n (the same over Is at 100 nA).
+ring: pl_ring period at seven input currents on pl_rail's VL, loaded by pl_shift (review findings R1, R13, R14)
 .param cnom = 4.383e-12
 .param nset = 2
 .param nmeas = 4
@@ -22,9 +6,12 @@ ring: pl_ring period at seven input currents, on pl_rail's VL, loaded by pl_shif
 .csparam nsetc = {nset}
 .csparam nmeasc = {nmeas}
 
+* rails and shifter as in the channel
 Vdd vdd 0 dc {vdd}
 Vref vref_src 0 dc {vref}
 Rref vref_src vref 20k
+* 10 pF at the reference pin: without it the rail's transients stop on "timestep too small" at vref
+Cref vref 0 10p
 Xrail vdd 0 vref vl va nb pl_rail
 Vvl vl vlr 0
 Xring vlr 0 iin outp outn pl_ring
@@ -38,15 +25,17 @@ XMO is pg va va sg13_lv_pmos w=10u l=2u ng=2
 Ii pg 0 dc 1u
 Vis is iin 0
 
-.ic v(xring.n1)=0 v(xring.n2)=0.75 v(xring.n3)=0 v(xring.g1)=0 v(xring.g2)=0 v(xring.g3)=0.75
-.nodeset v(vl)=0.749 v(va)=0.994 v(nb)=0.202 v(xrail.g)=0.62 v(xrail.vg1)=0.31
-+ v(xrail.vga)=0.48 v(xrail.ga)=0.75 v(iin)=0.375 v(xring.d)=0.135 v(xring.pd)=0.456
-+ v(xring.vgh)=0.448 v(xring.vgl)=0.193 v(xring.rn)=0.187 v(xring.rp)=0.561 v(xring.z)=0.188
+* kick: stage 1 starts its ramp on N1 with every latch in a state of the running ring
+.ic v(xring.n1)={vref} v(xring.q1)=0 v(xring.p1)={vref} v(xring.q2)=0 v(xring.p2)={vref}
++ v(xring.q3)=0 v(xring.p3)={vref}
+.nodeset v(vl)=0.749 v(va)=0.95 v(nb)=0.202 v(xrail.g)=0.62 v(xrail.vg1)=0.31 v(xrail.vga)=0.48 v(xrail.ga)=0.75
++ v(iin)=0.56 v(xring.d)=0.3 v(xring.vgh)=0.55 v(xring.rn)=0.25 v(xring.pr)=0.4 v(xring.pq)=0.4
 .save v(outp) v(vl) i(Vvl) i(Vis)
 
 .control
 set noaskquit
-optran 1 1 1 0 1u 0
+
+* seven log-spaced currents 0.1 .. 10 uA (5 x 20 nA .. 5 x 2 uA)
 let il = vector(7)
 let il[0] = 1e-7
 let il[1] = 2.15443e-7
@@ -80,6 +69,7 @@ set ilist = ( )
 set vlist = ( )
 set ivl0 = -1
 set ivl6 = -1
+set pw6 = -1
 
 let k = 0
 while k < 7
@@ -89,7 +79,13 @@ while k < 7
   alter Ii dc = $&is
   let tnom = 3 * cn * vlnom / is
   let tstep = tnom / 400
+  * step at most T/1600 and 10 ns: a longer step can jump a latch's flip, and a failed
+  * Newton step never recovers with the kit's transistor models
   let tmax = tnom / 1600
+  if tmax > 10n
+    let tmax = 10n
+  end
+  * a point stops at its NSET + NMEAS + 1st OUTP rise, its fixed length only a limit
   let tlim = (nset + nmeas + 1.5) * tnom * 1.15
   set tlims = $&tlim
   delete all
@@ -131,6 +127,7 @@ while k < 7
       end
     end
   end
+  * an average whose two halves differ by more than 0.05 % is refused
   if $okp = 1
     let t1 = (th - ta) / (rh - r1)
     let t2 = (tb - th) / (r2 - rh)
@@ -144,7 +141,7 @@ while k < 7
   end
   if $okp = 1
     let tper = (tb - ta) / nmeas
-    let ivl = -i(Vvl)
+    let ivl = i(Vvl)
     let iis = i(Vis)
     let vlv = v(vl)
     meas tran iavg avg iis from=$&ta to=$&tb
@@ -168,6 +165,8 @@ while k < 7
     if k = 6
       let x = ivlavg * 1e6
       set ivl6 = $&x
+      let x = ivlavg * vlavg * 1e6
+      set pw6 = $&x
     end
   else
     set fail = 1
@@ -186,12 +185,13 @@ if $fail = 0
   let flat = 100 * (vecmax(norm) - vecmin(norm)) / mean(norm)
   echo "flat_pct = $&flat"
   * weighted line f = a Is + b, weight 1/Is
+  let nn = length(ip)
   let w = 1 / ip
-  let sw = sum(w)
-  let swi = sum(w * ip)
-  let swii = sum(w * ip * ip)
-  let swf = sum(w * fp)
-  let swif = sum(w * ip * fp)
+  let sw = (nn * mean(w))
+  let swi = (nn * mean(w * ip))
+  let swii = (nn * mean(w * ip * ip))
+  let swf = (nn * mean(w * fp))
+  let swif = (nn * mean(w * ip * fp))
   let det = sw * swii - swi * swi
   let aa = (sw * swif - swi * swf) / det
   let bb = (swii * swf - swi * swif) / det
@@ -201,10 +201,10 @@ if $fail = 0
   * T Is = a + 6 td Is, plain least squares
   let y = tp * ip
   let n = length(ip)
-  let sx = sum(ip)
-  let sy = sum(y)
-  let sxx = sum(ip * ip)
-  let sxy = sum(ip * y)
+  let sx = (nn * mean(ip))
+  let sy = (nn * mean(y))
+  let sxx = (nn * mean(ip * ip))
+  let sxy = (nn * mean(ip * y))
   let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
   let icpt = (sy - slope * sx) / n
   let td = slope / 6 * 1e9
@@ -212,6 +212,7 @@ if $fail = 0
   echo "td_ns = $&td"
   echo "gain_err_pct = $&gerr"
   echo "ivl_ua_10u = $ivl6"
+  echo "power_uw_10u = $pw6"
   echo "ivl_over_is_100n = $ivl0"
 else
   echo "ERROR: only $nok of 7 points measured: no line, flatness or fit"
