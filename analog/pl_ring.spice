@@ -38,7 +38,7 @@ CWD    D    VSS 8f
 
 * ---- OTN: holds IIN at 3 VL/4 by driving D
 XNT  TN  D   VSS VSS sg13_lv_nmos w=0.45u l=4u ng=1    $ tail 0.05 IIN: gm follows the loop's other pole
-XNF  TN  VT2 VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1   $ start-up tail, 1..10 nA over the corners: no state with D at 0
+XNF  TN  VT2 VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1   $ start-up tail, a few nA: without it D at 0 with IIN on its clamp is a DC state
 XNA  NA  VQ3 TN  VSS sg13_lv_nmos w=4u l=2u ng=1       $ pair, weak inversion, long
 XNB  NB  IINS TN VSS sg13_lv_nmos w=4u l=2u ng=1       $ equal to XNA
 XNLA NA  NA  VL  VL  sg13_lv_pmos w=4u l=1u ng=1       $ diode load

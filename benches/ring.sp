@@ -1,6 +1,6 @@
 ring: pl_ring period at seven input currents on pl_rail's VL, loaded by pl_shift (review findings R1, R13, R14)
 .param cnom = 4.383e-12
-.param nset = 2
+.param nset = 3
 .param nmeas = 4
 .csparam cnomc = {cnom}
 .csparam nsetc = {nset}
@@ -10,8 +10,6 @@ ring: pl_ring period at seven input currents on pl_rail's VL, loaded by pl_shift
 Vdd vdd 0 dc {vdd}
 Vref vref_src 0 dc {vref}
 Rref vref_src vref 20k
-* 10 pF at the reference pin: without it the rail's transients stop on "timestep too small" at vref
-Cref vref 0 10p
 Xrail vdd 0 vref vl va nb pl_rail
 Vvl vl vlr 0
 Xring vlr 0 iin outp outn pl_ring
@@ -86,7 +84,7 @@ while k < 7
     let tmax = 10n
   end
   * a point stops at its NSET + NMEAS + 1st OUTP rise, its fixed length only a limit
-  let tlim = (nset + nmeas + 1.5) * tnom * 1.15
+  let tlim = (nset + nmeas + 1.5) * tnom * 1.6
   set tlims = $&tlim
   delete all
   stop when v(outp) > $vhis

@@ -17,11 +17,15 @@ point (ngspice starts every operating point from zero, /tmp/ring/b16_tt) did not
   tail stayed dead: its gate moved to 2 VL/3 (about 10 nA at tt).
 
 **Fix:** with all latch outputs and nodes held, the start-up tail on 2 VL/3 and 400
-Newton iterations a point, bias_op converges at tt and ff_hot at both currents and at
-ss_cold at 10 uA (/tmp/ring/b21_tt, /tmp/ring/b19_ff_hot, /tmp/ring/b21_ss_cold).
+Newton iterations a point, bias_op converges at tt, ss_hot, ff_cold and ff_hot at both
+currents and at ss_cold at 10 uA (/tmp/ring/b22_tt, /tmp/ring/b23_ss_hot,
+/tmp/ring/b23_ff_cold, /tmp/ring/b23_ff_hot, /tmp/ring/b22_ss_cold).
 
-**Open:** at ss_cold and 100 nA the point still fails (ngspice's transient fallback, so
-the post check voids the run). A DC sweep from 1 uA down to 100 nA converges at every
-step, so the state exists. The taps of VL (PMOS diodes at VL/3 each) carry a few pA at
-ss_cold, comparable to the 1 pS gmin on every node; a stiffer tap costs VL current at
-ff_hot, where R14 allows 3 Is in all at 100 nA.
+**Open:** at ss_cold and 100 nA the operating point fails and the post check voids the
+run (/tmp/ring/b22_ss_cold). The last iterate is NaN on every ring node. It fails the same
+way with the taps of VL replaced by ideal sources (dev copy, /tmp/ring/bVC) and without
+the clamp diode (/tmp/ring/bA7), so neither is the cause. A DC sweep from 1 uA down to
+100 nA converged once (/tmp/ring/b21_ss_cold) and failed at its first point another time
+(/tmp/ring/bT5), and ngspice starts every operating point from zero, so the sweep cannot
+seed it. The ring bench's operating points fail at ss_cold at every current on an ideal
+VL as well (dev copy, /tmp/ring/ri6_ss_cold), so the ring has no figure there.

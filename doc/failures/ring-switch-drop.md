@@ -16,9 +16,10 @@ barrier lowering in weak inversion), so no fixed reference drain matches it.
 |---|---|---|---|---|
 | 1 | w=8u l=1u, gate at VL | /tmp/ring/b6_tt (tt) | 0.0001 / 0.0113 V | 0.8955 / 0.9757 |
 | 2 | w=2u l=1u, gate at VGH (OTH holds RN at VL/3) | /tmp/ring/b7_tt (tt) | 0.130 / 0.145 V | 0.9943 / 0.9970 |
-| 3 | w=8u l=1u, gate at VGH, ramp to 2 VL/3 | /tmp/ring/b18_tt (tt) | 0.250 / 0.265 V | 0.9980 / 0.9990 |
+| 3 | w=2u l=1u, gate at VGH, ramp ends at 2 VL/3 | /tmp/ring/b18_tt (tt) | 0.250 / 0.265 V | 0.9980 / 0.9990 |
+| 4 | w=8u l=1u, gate at VGH, ramp ends at 2 VL/3 | /tmp/ring/b22_tt (tt) | 0.247 / 0.260 V | 0.9983 / 0.9991 |
 
-**Result:** the switch is run as the starver's cascode (attempt 3): its on level VGH is
+**Result:** the switch is run as the starver's cascode (attempt 4): its on level VGH is
 held by OTH so that the starver's drain sits at VL/3, where the reference unit's drain
 sits, and the ratio meets its 0.2 % budget at tt. The drop row (bias_drop_10u, at most
 50 mV) is missed by design, best figure 0.011 V at the price of a 2.4..10 % ratio error
