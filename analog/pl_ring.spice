@@ -93,18 +93,20 @@ CWPR PR  VSS 3f
 * drives stage 2 break-before-make. A period holds six ramps of C/2 over VL/3 at IIN/3,
 * so T = 3 C VL / IIN.
 XS1   Y1  D   VSS VSS sg13_lv_nmos w=3u l=4u ng=1   $ starver: one unit, IIN/3, never off
-XSA1  N1  GA1 Y1  VSS sg13_lv_nmos w=8u l=1u ng=1   $ steers onto N; at VGH it holds Y at RN (long: low Vt for room under VL)
+XSA1  N1  GA1 Y1  VSS sg13_lv_nmos w=8u l=1u ng=1   $ steers onto N; at VGH it holds Y at RN, 0.25..0.26 V under a node at VM (bias_op, tt); long for a low Vt
 XSB1  M1  GB1 Y1  VSS sg13_lv_nmos w=8u l=1u ng=1   $ steers onto M
 XGAN1 GA1 Q3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ GA = not P, on the VGH rail: rises after P falls
 XGAP1 GA1 Q3  VGH VGH sg13_lv_pmos w=1u l=0.13u ng=1   $ own well on VGH
 XGBN1 GB1 P3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ GB = not Q
 XGBP1 GB1 P3  VGH VGH sg13_lv_pmos w=1u l=0.13u ng=1
-XPA1  EA1 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1   $ precharge source, IIN: a node refills in a third of its idle time
-XPB1  FA1 P3  EA1 VL  sg13_lv_pmos w=1u l=1u ng=1   $ precharge switch of N, on while Q is low: two in series against leakage at ff_hot
-XPE1  N1  P3  FA1 VL  sg13_lv_pmos w=1u l=1u ng=1
+XPA1  EA1 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1   $ refill source, IIN: a node refills in a third of its idle time
+XPB1  FA1 P3  EA1 VL  sg13_lv_pmos w=2u l=0.5u ng=1   $ refill switch of N, on while Q is low: three in series against leakage at ff_hot
+XPE1  GN1 P3  FA1 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPG1  N1  P3  GN1 VL  sg13_lv_pmos w=2u l=0.5u ng=1
 XPC1  EB1 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1
-XPD1  FB1 Q3  EB1 VL  sg13_lv_pmos w=1u l=1u ng=1   $ precharge switch of M, on while P is low
-XPF1  M1  Q3  FB1 VL  sg13_lv_pmos w=1u l=1u ng=1
+XPD1  FB1 Q3  EB1 VL  sg13_lv_pmos w=2u l=0.5u ng=1   $ refill switch of M, on while P is low
+XPF1  GM1 Q3  FB1 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPH1  M1  Q3  GM1 VL  sg13_lv_pmos w=2u l=0.5u ng=1
 XCA1  VSS N1  cap_cmim w=38.17u l=38.17u   $ C/2 = 2.19 pF
 XCB1  VSS M1  cap_cmim w=38.17u l=38.17u   $ C/2 = 2.19 pF
 XDT1  TA1 D   VSS VSS sg13_lv_nmos w=0.75u l=4u ng=1   $ detector tail IIN/12: its delay scales as 1/Is
@@ -132,6 +134,8 @@ CWEA1  EA1  VSS 1f
 CWEB1  EB1  VSS 1f
 CWFA1  FA1  VSS 1f
 CWFB1  FB1  VSS 1f
+CWGN1  GN1  VSS 1f
+CWGM1  GM1  VSS 1f
 CWTA1  TA1  VSS 1f
 CWTB1  TB1  VSS 1f
 CWSN1  SN1  VSS 1f
@@ -150,11 +154,13 @@ XGAP2 GA2 P1  VGH VGH sg13_lv_pmos w=1u l=0.13u ng=1
 XGBN2 GB2 Q1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGBP2 GB2 Q1  VGH VGH sg13_lv_pmos w=1u l=0.13u ng=1
 XPA2  EA2 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1
-XPB2  FA2 Q1  EA2 VL  sg13_lv_pmos w=1u l=1u ng=1
-XPE2  N2  Q1  FA2 VL  sg13_lv_pmos w=1u l=1u ng=1
+XPB2  FA2 Q1  EA2 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPE2  GN2 Q1  FA2 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPG2  N2  Q1  GN2 VL  sg13_lv_pmos w=2u l=0.5u ng=1
 XPC2  EB2 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1
-XPD2  FB2 P1  EB2 VL  sg13_lv_pmos w=1u l=1u ng=1
-XPF2  M2  P1  FB2 VL  sg13_lv_pmos w=1u l=1u ng=1
+XPD2  FB2 P1  EB2 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPF2  GM2 P1  FB2 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPH2  M2  P1  GM2 VL  sg13_lv_pmos w=2u l=0.5u ng=1
 XCA2  VSS N2  cap_cmim w=38.17u l=38.17u
 XCB2  VSS M2  cap_cmim w=38.17u l=38.17u
 XDT2  TA2 D   VSS VSS sg13_lv_nmos w=0.75u l=4u ng=1
@@ -182,6 +188,8 @@ CWEA2  EA2  VSS 1f
 CWEB2  EB2  VSS 1f
 CWFA2  FA2  VSS 1f
 CWFB2  FB2  VSS 1f
+CWGN2  GN2  VSS 1f
+CWGM2  GM2  VSS 1f
 CWTA2  TA2  VSS 1f
 CWTB2  TB2  VSS 1f
 CWSN2  SN2  VSS 1f
@@ -200,11 +208,13 @@ XGAP3 GA3 P2  VGH VGH sg13_lv_pmos w=1u l=0.13u ng=1
 XGBN3 GB3 Q2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGBP3 GB3 Q2  VGH VGH sg13_lv_pmos w=1u l=0.13u ng=1
 XPA3  EA3 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1
-XPB3  FA3 Q2  EA3 VL  sg13_lv_pmos w=1u l=1u ng=1
-XPE3  N3  Q2  FA3 VL  sg13_lv_pmos w=1u l=1u ng=1
+XPB3  FA3 Q2  EA3 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPE3  GN3 Q2  FA3 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPG3  N3  Q2  GN3 VL  sg13_lv_pmos w=2u l=0.5u ng=1
 XPC3  EB3 PR  VL  VL  sg13_lv_pmos w=12u l=0.5u ng=1
-XPD3  FB3 P2  EB3 VL  sg13_lv_pmos w=1u l=1u ng=1
-XPF3  M3  P2  FB3 VL  sg13_lv_pmos w=1u l=1u ng=1
+XPD3  FB3 P2  EB3 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPF3  GM3 P2  FB3 VL  sg13_lv_pmos w=2u l=0.5u ng=1
+XPH3  M3  P2  GM3 VL  sg13_lv_pmos w=2u l=0.5u ng=1
 XCA3  VSS N3  cap_cmim w=38.17u l=38.17u
 XCB3  VSS M3  cap_cmim w=38.17u l=38.17u
 XDT3  TA3 D   VSS VSS sg13_lv_nmos w=0.75u l=4u ng=1
@@ -232,6 +242,8 @@ CWEA3  EA3  VSS 1f
 CWEB3  EB3  VSS 1f
 CWFA3  FA3  VSS 1f
 CWFB3  FB3  VSS 1f
+CWGN3  GN3  VSS 1f
+CWGM3  GM3  VSS 1f
 CWTA3  TA3  VSS 1f
 CWTB3  TB3  VSS 1f
 CWSN3  SN3  VSS 1f

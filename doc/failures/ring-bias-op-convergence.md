@@ -22,7 +22,8 @@ currents and at ss_cold at 10 uA (/tmp/ring/b22_tt, /tmp/ring/b23_ss_hot,
 /tmp/ring/b23_ff_cold, /tmp/ring/b23_ff_hot, /tmp/ring/b22_ss_cold).
 
 **Open:** at ss_cold and 100 nA the operating point fails and the post check voids the
-run (/tmp/ring/b22_ss_cold). The last iterate is NaN on every ring node. It fails the same
+run (/tmp/ring/b22_ss_cold); with the three-switch refill (note "at 10 uA the idle node
+refilled too slowly") it fails at 10 uA as well (/tmp/ring/b27_ss_cold). The last iterate is NaN on every ring node. It fails the same
 way with the taps of VL replaced by ideal sources (dev copy, /tmp/ring/bVC) and without
 the clamp diode (/tmp/ring/bA7), so neither is the cause. A DC sweep from 1 uA down to
 100 nA converged once (/tmp/ring/b21_ss_cold) and failed at its first point another time
