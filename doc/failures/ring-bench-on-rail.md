@@ -20,6 +20,15 @@ rejected step, and the kit's OSDI transistors restart each retry from the diverg
 iterate. Here the step is already at most 10 ns at 0.1 uA, and the ring's events
 (latch flips, refill starts) are sharp.
 
-**Open:** no figure of the ring bench on the rail at any corner; the 10 pF capacitor and
-gear were dropped again. The ring's own figures below come from the dev copy on an ideal
-VL, which is not the row's bench.
+**Final netlist (three refill switches in series), pl_rail from the rail branch:**
+
+| corner | run | points measured | norm at 0.1 / 0.22 / 0.46 / 1 / 2.15 / 4.64 / 10 uA | what stopped |
+|---|---|---|---|---|
+| tt | /tmp/ring/r12_tt | 4 of 7 | 1.2932 / 1.2799 / - / 1.2804 / 1.2851 / - / - | 0.46 uA refused (0.056 %), 4.64 uA operating point failed, 10 uA refused (0.148 %) |
+| ss_hot | /tmp/ring/r13_ss_hot | 4 of 7 | 1.5205 / 1.4558 / - / 1.4325 / 1.4388 / - / - | 0.46 uA stopped at vref, 4.64 uA operating point failed, 10 uA refused (0.548 %) |
+| ff_hot | /tmp/ring/r11_ff_hot | 6 of 7 | 1.4763 / 1.3524 / - / 1.2240 / 1.1989 / 1.1865 / 1.1932 | 0.46 uA stopped at vref |
+
+ss_cold and ff_cold were not run on the final netlist.
+
+**Open:** the bench prints no line, flatness or delay at any corner while a point stops
+or is refused; the 10 pF capacitor and gear were dropped again.
