@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SEED    ?= 1
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_fastpass,ff_slowpass
 
-.PHONY: typ corners crossings counter test pytest layout model datasheet clean
+.PHONY: typ corners crossings counter test pytest layout model datasheet clean nodes
 
 # The whole channel at 27 C and 1.2 V, input stepped from 20 nA to 2 uA, with
 # pl_counter co-simulated (ngspice d_cosim and Icarus). Prints the stepped transfer
@@ -64,3 +64,7 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# The channel's operating point at 200 nA at the five corners: the README's node table.
+nodes:
+	$(SIGNOFF) sim benches/nodes.toml channel_op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/nodes

@@ -15,9 +15,9 @@ Ikick xdut.xring.n1 0 DC 0 PULSE(0 20u 1n 1n 1n 100n 1)
 * the operating point starts near the working one: the rails, the amplifier's bias and the
 * ring's bias loops (values of a converged operating point at tt); the op can otherwise settle
 * on the rails' dead state (VL ~ 0.4 V, IPD pulled below VSS)
-.nodeset v(xdut.vl)=0.749 v(xdut.va)=0.994 v(xdut.nb)=0.202 v(ipd)=0.785
-+ v(xdut.xrail.g)=0.62 v(xdut.xrail.vg1)=0.31 v(xdut.xrail.vga)=0.48 v(xdut.xrail.ga)=0.75
-+ v(xdut.xamp.gp)=0.51 v(xdut.xamp.vg1)=0.52 v(xdut.xamp.nc)=0.338 v(xdut.xamp.pb)=0.597
-+ v(xdut.iin)=0.56 v(xdut.xring.d)=0.25 v(xdut.xring.pd)=0.4 v(xdut.xring.vcn)=0.34 v(xdut.xring.vcp)=0.21
+.nodeset v(xdut.vl)=0.748 v(xdut.va)=0.952 v(xdut.nb)=0.202 v(ipd)=0.776
++ v(xdut.xrail.g)=0.681 v(xdut.xrail.vg1)=0.358 v(xdut.xrail.vga)=0.482 v(xdut.xrail.ga)=0.928
++ v(xdut.xamp.gp)=0.582 v(xdut.xamp.vg1)=0.478 v(xdut.xamp.nc)=0.320 v(xdut.xamp.pb)=0.555
++ v(xdut.iin)=0.378 v(xdut.xring.d)=0.243 v(xdut.xring.pd)=0.393 v(xdut.xring.vcn)=0.323 v(xdut.xring.vcp)=0.226
 .csparam vddc = {vdd}
 .save v(fout) v(ipd) i(vdd) i(vref) v(vdd) v(vref_src)

@@ -289,6 +289,21 @@ def startup(run_dir):
     _print("settle_us", worst)
 
 
+def ring_inl(figs, points=7):
+    """inl_pct of the ring bench's (is_k, f_k) pairs: every one of the points is needed."""
+    cur, freq = [], []
+    for k in range(points):
+        if f"is_{k}" not in figs or f"f_{k}" not in figs:
+            raise MeasureError(f"ring point {k} has no is_{k} and f_{k}: every point is needed")
+        cur.append(figs[f"is_{k}"][0])
+        freq.append(figs[f"f_{k}"][0])
+    return inl_pct(cur, freq)
+
+
+def ring(run_dir):
+    _print("inl_pct", ring_inl(_log_figures(run_dir)))
+
+
 def check(run_dir):
     """For decks that print their own figures: the log must show no fallback."""
     _log_figures(run_dir)
@@ -296,7 +311,7 @@ def check(run_dir):
 
 BENCHES = {"transfer": transfer, "transfer_low": transfer_low, "supply": supply,
            "ripple": ripple, "drift": drift, "overload": overload, "startup": startup,
-           "check": check}
+           "ring": ring, "check": check}
 
 
 def main(argv=None):

@@ -376,3 +376,37 @@ def test_settle_time_known_answers():
     # short spurious pulses before the first true period count as off
     e = np.array([30.0, 30.2, 30.4, 40.4, 50.4, 60.4]) * 1e-6
     assert post.settle_time(e, 1e5, 29e-6) == pytest.approx(1.4e-6)
+
+
+# ---- the ring bench's nonlinearity -----------------------------------------------------
+
+RING_CURRENTS = np.geomspace(1e-7, 1e-5, 7)
+
+
+def _ring_log(tmp_path, freqs, currents=RING_CURRENTS):
+    lines = []
+    for k, (i, f) in enumerate(zip(currents, freqs)):
+        lines += [f"is_{k} = {i:.9g}", f"f_{k} = {f:.9g}"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_ring_inl_known_answer(tmp_path, monkeypatch, capsys):
+    # a 1 % step at the middle point on a straight line with an offset: the weighted fit
+    # leaves the middle point above the line by a little under 1 %
+    f = 9.79e10 * RING_CURRENTS + 50.0
+    f[3] *= 1.01
+    _ring_log(tmp_path, f)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ring"]) == 0
+    got = parse_figures(capsys.readouterr().out)["inl_pct"][0]
+    assert got == pytest.approx(inl_pct(RING_CURRENTS, f), rel=1e-5)
+    assert 0.7 < got < 1.0
+
+
+def test_ring_inl_needs_every_point(tmp_path, monkeypatch, capsys):
+    f = 9.79e10 * RING_CURRENTS
+    _ring_log(tmp_path, f[:6], RING_CURRENTS[:6])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ring"]) == 1
+    assert "ring point 6" in capsys.readouterr().err
+
