@@ -1,20 +1,4 @@
-ring: pl_ring period against an ideal input current at 7 points (review finding R1)
-*
-* pl_ring on an ideal VL = {vref} with an ideal current Is into IIN at 7 log-spaced
-* points 0.1 .. 10 uA (the source carries a clamp diode to ~1 V standing for the
-* amplifier's output compliance, so the operating point cannot park IIN at volts).
-* OUTP and OUTN each carry 10 fF and the gate of an NMOS w=2u l=0.13u (the level
-* shifter's input). Each point is one transient from the kicked operating point
-* (stage 1's node N1 held at VSS), step 1/400 of the nominal period (internal step at
-* most 1/800: coarser steps stall on the input node); it settles NSET
-* OUTP rising edges (at VL/2) and measures the period over the next NMEAS; fewer
-* edges than that is an ERROR and the point's figures are left out.
-* Prints, per point k: is_k, f_k (Hz), norm_k = T*Is/(3*C*VL) with C = CNOM, the
-* nominal design capacitance a stage (cap_cmim 54u x 54u: 2916 um2 x 1.5 fF/um2 +
-* 216 um x 0.04 fF/um). Then flat_pct = 100*(max - min)/mean of norm_k, and the
-* least-squares line T*Is = a + b*Is over the 7 points (T = a/Is + 6*td, each point
-* weighted by its relative error): gain_err_pct = 100*(a/(3*CNOM*VL) - 1) and
-* td_ns = b/6. ivl_10u_ua: mean current from VL over the measured periods at 10 uA.
+ring: pl_ring's period against an ideal input current at 7 points, loaded by pl_shift
 .param cnom = 4.383e-12
 .param nset = 3
 .param nmeas = 10
@@ -29,10 +13,11 @@ Dcl iin vcl dclamp
 Vcl vcl 0 dc 0.5
 .model dclamp d is=1e-14
 Xring vl 0 iin outp outn pl_ring
-Cop outp 0 10f
-Con outn 0 10f
-XLP 0 outp 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XLN 0 outn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+* the level shifter loads the outputs, as in the channel; on pl_rail's VL the points
+* stopped on "timestep too small" (doc/failures/ring-bench-on-rail.md), so VL is ideal
+Vdd vdd 0 dc {vdd}
+Xshift vdd 0 outp outn fout pl_shift
+Cf fout 0 20f
 .ic v(xring.n1)=0
 .nodeset v(iin)=0.56 v(xring.d)=0.25 v(xring.pd)=0.4 v(xring.vcn)=0.34 v(xring.vcp)=0.21
 .save v(outp) i(vl)
