@@ -182,7 +182,7 @@ figure.
      - Fold ratio kept, boosts on large errors
      - rail_loop (stability_rail)
      - pm_min_deg 55.1..78.5 deg (rail_loop, CI run on 7a310b6); 15.3 deg with the planted fault
-     - Fixed; signoff 1.6c does not count the fault's catch (tool row on the pending list)
+     - Fixed; the fault's catch is named on the item stability_rail since the CI run, not yet judged by a whole run
    * - R23
      - 1.5 CPU-hours is not reachable by the measured speed-ups
      - medium

@@ -55,8 +55,8 @@ another run. Every figure is from the schematic netlists: nothing is drawn yet. 
 took 25.6 minutes of wall time on 8 cores and 3.18 CPU-hours in all (its log's last
 line), so it keeps the 30-minute bound but not the 2 CPU-hour one. Ranges are over the
 five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Its verdict was SIGNOFF FAIL (the
-pending list did not yet hold every miss that it found, and a planted fault is not
-counted by the tool); `signoff/pending` now lists each of them.
+pending list did not yet hold every miss that it found, and the planted fault named
+the wrong item); `signoff/pending` now lists each miss.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -92,8 +92,9 @@ consistent state with uic was tried and did not settle the high-current points w
 their limits. Three rebuilds of pl_ring completed no ring bench, so the first-cut ring
 stays (doc/failures/ring-rebuild-not-adopted.md). The planted circuit fault
 (tests/faults/rail_gate_cap_slip.patch, pl_rail's gate capacitor at a tenth of its side)
-turns stability_rail from 55.1 deg to 15.3 deg, but signoff 1.6c counts no catch (a
-'tool:' row on the pending list). `make crossings` has not been run.
+turns stability_rail from 55.1 deg to 15.3 deg in the CI run, which counted no catch
+because the fault named the item stability_rail/schematic; it now names stability_rail,
+the item that the run reported, and no whole run has judged it since. `make crossings` has not been run.
 
 ## Two commands for a new machine
 
