@@ -1,12 +1,13 @@
 """Writes doc/crossings.md from the logs and values of `make crossings` (build/crossings)."""
 import csv
+import subprocess
 import re
 import sys
 from pathlib import Path
 
 CONFIGS = ("pace_lumen", "pl_amp", "pl_ring")
 CORNERS = ("ss_cold_hv", "ff_hot_lv", "ss_fastpass", "ff_slowpass")
-FIGURES = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 ROW = re.compile(r"^row \w+, ")
 TROUBLE = re.compile(r"error|void|fail|unmet", re.IGNORECASE)
 
@@ -16,25 +17,37 @@ def fail(message):
     sys.exit(1)
 
 
+def read_runs(spec_dir):
+    """{bench: {corner: {name: text}}} from each run's run.log and post.log"""
+    figures = {}
+    for log in sorted(spec_dir.glob("*/*/run.log")):
+        corner, bench = log.parent.name, log.parent.parent.name
+        values = {}
+        for name in ("run.log", "post.log"):
+            path = log.parent / name
+            if path.is_file():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line.strip())
+                    if match:
+                        values[match.group(1)] = match.group(2)
+        figures.setdefault(bench, {})[corner] = values
+    if not figures:
+        fail(f"{spec_dir} holds no runs: run `make crossings`")
+    return figures
+
+
 def read_log(path):
-    """({bench: {corner: {name: text}}}, [row lines], [trouble lines])"""
+    """([row lines], [trouble lines]) of a `signoff sim` log"""
     if not path.is_file():
         fail(f"{path} is missing: run `make crossings`")
-    figures, rows, trouble = {}, [], []
+    rows, trouble = [], []
     for line in path.read_text().splitlines():
         line = line.strip()
-        match = FIGURES.match(line)
-        if match:
-            bench, corner, items = match.groups()
-            values = dict(item.split("=", 1) for item in items.split(", "))
-            figures.setdefault(bench, {})[corner] = values
-        elif ROW.match(line):
+        if ROW.match(line):
             rows.append(line)
         elif TROUBLE.search(line):
             trouble.append(line)
-    if not figures:
-        fail(f"{path} holds no bench figures")
-    return figures, rows, trouble
+    return rows, trouble
 
 
 def read_values(path):
@@ -48,6 +61,16 @@ def read_values(path):
     return table
 
 
+def tree():
+    """The commit whose tree the report describes, as git names it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        fail("git cannot name the commit of this tree")
+    return head
+
+
 def main(build):
     build = Path(build)
     out = ["# The channel's blocks at the crossings", "",
@@ -56,14 +79,16 @@ def main(build):
            "specification's (crossings/corners.toml): slow silicon cold at 1.32 V (ss_cold_hv),",
            "fast silicon hot at 1.14 V (ff_hot_lv), and slow silicon with fast passives at",
            "-40 C and 1.14 V (ss_fastpass) and the reverse at 85 C and 1.32 V (ff_slowpass).",
-           "The rows are the configurations' own, judged at these corners.", ""]
+           "The rows are the configurations' own, judged at these corners.",
+           f"The circuits and benches are those of commit {tree()}.", ""]
     for config in CONFIGS:
-        figures, rows, trouble = read_log(build / f"{config}.log")
+        rows, trouble = read_log(build / f"{config}.log")
+        figures = read_runs(build / config / "spec")
         values = read_values(build / config / "spec" / "values.csv")
         out += [f"## {config}", ""]
         for bench, by_corner in figures.items():
-            corners = [c for c in CORNERS if c in by_corner]
-            missing = [c for c in CORNERS if c not in by_corner]
+            corners = [c for c in CORNERS if by_corner.get(c)]
+            missing = [c for c in CORNERS if not by_corner.get(c)]
             names = list(dict.fromkeys(n for c in corners for n in by_corner[c]))
             out += [f"### {bench}", "",
                     "| figure | " + " | ".join(corners) + " |",
@@ -71,7 +96,7 @@ def main(build):
             for name in names:
                 out.append(f"| {name} | " + " | ".join(by_corner[c].get(name, "-") for c in corners) + " |")
             if missing:
-                out += ["", f"No figures at {', '.join(missing)}: the run printed none there."]
+                out += ["", f"No figures at {', '.join(missing)}: the run printed none there (see the trouble lines)."]
             out.append("")
         if values:
             out += ["### Rows", "", "| row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]

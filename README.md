@@ -94,7 +94,10 @@ stays (doc/failures/ring-rebuild-not-adopted.md). The planted circuit fault
 (tests/faults/rail_gate_cap_slip.patch, pl_rail's gate capacitor at a tenth of its side)
 turns stability_rail from 55.1 deg to 15.3 deg in the CI run, which counted no catch
 because the fault named the item stability_rail/schematic; it now names stability_rail,
-the item that the run reported, and no whole run has judged it since. `make crossings` has not been run.
+the item that the run reported, and no whole run has judged it since. `make crossings`
+(doc/crossings.md) finds pl_rail working at the four crossings with rail_vl_rec missed
+as at the corners, pl_amp without an operating point at ss_fastpass, and the first-cut
+ring losing points at each crossing.
 
 ## Two commands for a new machine
 
