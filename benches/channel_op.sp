@@ -1,17 +1,6 @@
 channel_op: the whole channel's operating point at 200 nA, key nodes printed
-.include $ROOT/benches/photodiode.sp
-.include $ROOT/analog/pl_channel.spice
-Vdd vdd vdd_rip DC {vdd}
-Vrip vdd_rip 0 DC 0
-Vref vref_src 0 DC {vref}
-Rref vref_src vref 20k
-Xpd ipd pl_pd iph=200n cj=2p
-Xdut vdd 0 vref ipd fout pl_channel
-.nodeset v(xdut.vl)=0.748 v(xdut.va)=0.952 v(xdut.nb)=0.202 v(ipd)=0.776
-+ v(xdut.xrail.g)=0.681 v(xdut.xrail.vg1)=0.358 v(xdut.xrail.vga)=0.482 v(xdut.xrail.ga)=0.928
-+ v(xdut.xamp.gp)=0.582 v(xdut.xamp.vg1)=0.478 v(xdut.xamp.nc)=0.320 v(xdut.xamp.pb)=0.555
-+ v(xdut.iin)=0.378 v(xdut.xring.d)=0.243 v(xdut.xring.pd)=0.393 v(xdut.xring.vcn)=0.323
-+ v(xdut.xring.vcp)=0.226
+* the channel fixture and its nodesets; the kick's current is zero at the op
+.include $ROOT/benches/channel.sp
 
 .control
 save all

@@ -24,11 +24,21 @@ balanced point, and pl_rail's class-AB boosts and pl_amp's loops each have high-
 comparator nodes. Which currents converge changes with every small change of the start,
 so no set of nodesets makes all of them converge.
 
-**Fix.** Every point starts with uic from a whole, consistent state: the operating point
-of the channel at 200 nA and tt, every node of it, written by `make start-states`
-(benches/channel_op.sp, `python3 -m lumen.icgen`) into benches/channel_ic.sp. The ring
-bench does the same from its own op at 1 uA (benches/ring_op.sp, benches/ring_ic.sp). No
-op is taken per point, so none can fall back, and lumen still fails any run in which one
-did. The startup bench starts from zero (every node at 0 V and the supplies ramped) and
-reaches the same state, so the starting state only shortens the settling, which each
-point still has to show by its own counted edges.
+**Attempt with uic.** Every point started with uic from a whole, consistent state, the
+operating point of the channel at 200 nA and tt with every node in it, supplies at their
+sources' values. At tt (`signoff sim signoff/pace_lumen.toml transfer --corner tt`) the
+20 nA and 200 nA points settled, the 43 nA and 93 nA points stopped on "timestep too
+small" 41 ns in, and the points from 431 nA to 2 uA ran to their limits unsettled, the
+amplifier and rails still moving from the 200 nA state. A first try that left the
+supply nodes out of the state drew 140 mA from VDD at the first step. The uic start
+was taken out again.
+
+**Status: open.** The channel benches take each point's operating point from the
+nodesets in benches/channel.sp, which hold the op of the channel at 200 nA and tt. In
+the CI run on 7a310b6 transfer lost points at every corner (at tt the ops of two points
+fell back or failed), supply kept all four points only at ff_hot, and ripple kept its
+points at tt and ss_hot. benches/channel_op.sp (`make nodes`) takes the same op at the
+five corners: it converges at tt and ff_hot, falls back on a transient op at ss_cold
+and ff_cold, and fails at ss_hot. The cure has to make the op of pl_rail and pl_amp
+converge together, or start every point from a power-up as the startup bench does,
+which costs about 100 us of settling a point.
