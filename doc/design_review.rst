@@ -160,7 +160,7 @@ figure.
      - medium
      - stop when and resume, T/800 from 1 uA
      - CI log
-     - CI run on 7a310b6: 25.6 minutes wall on 8 cores, 3.18 CPU-hours
+     - CI run on 6aa1c9c: 28.4 minutes wall on 8 cores, 3.39 CPU-hours
      - Open: the wall time holds 30 minutes, the CPU time exceeds 2 hours
    * - R20
      - The schematics carry no wire loads
@@ -182,13 +182,13 @@ figure.
      - Fold ratio kept, boosts on large errors
      - rail_loop (stability_rail)
      - pm_min_deg 55.1..78.5 deg (rail_loop, CI run on 7a310b6); 15.3 deg with the planted fault
-     - Fixed; the fault's catch is named on the item stability_rail since the CI run, not yet judged by a whole run
+     - Fixed; the fault rail_gate_cap_slip is caught (CI run on 6aa1c9c)
    * - R23
      - 1.5 CPU-hours is not reachable by the measured speed-ups
      - medium
      - Budget 2 CPU-hours, typ shortened, steps counted
      - CI log
-     - CI run on 7a310b6: 3.18 CPU-hours in all, typ 6 minutes at tt on one core
+     - CI run on 6aa1c9c: 3.39 CPU-hours in all; typ 6 minutes at tt on one core
      - See the README's CI figures
    * - R24
      - Uncascoded starvers cannot copy a diode reference

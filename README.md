@@ -51,12 +51,12 @@ come next.
 
 Figures come from the CI run on commit 7a310b6 (`.ci/run` on a clean clone, which runs
 `make test`: the signoff runs of every configuration in `signoff/`), unless a row names
-another run. Every figure is from the schematic netlists: nothing is drawn yet. The run
-took 25.6 minutes of wall time on 8 cores and 3.18 CPU-hours in all (its log's last
-line), so it keeps the 30-minute bound but not the 2 CPU-hour one. Ranges are over the
-five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Its verdict was SIGNOFF FAIL (the
-pending list did not yet hold every miss that it found, and the planted fault named
-the wrong item); `signoff/pending` now lists each miss.
+another run; the CI run on 6aa1c9c gave the same figures. Every figure is from the
+schematic netlists: nothing is drawn yet. Ranges are over the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot. The last CI run, on 6aa1c9c, passed: pace_lumen, pl_amp and
+pl_ring each ended SIGNOFF OPEN, with every miss on `signoff/pending` and both planted
+faults caught. It took 28.4 minutes of wall time on 8 cores and 3.39 CPU-hours in all
+(its log's last lines), so it keeps the 30-minute bound but not the 2 CPU-hour one.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -92,9 +92,8 @@ consistent state with uic was tried and did not settle the high-current points w
 their limits. Three rebuilds of pl_ring completed no ring bench, so the first-cut ring
 stays (doc/failures/ring-rebuild-not-adopted.md). The planted circuit fault
 (tests/faults/rail_gate_cap_slip.patch, pl_rail's gate capacitor at a tenth of its side)
-turns stability_rail from 55.1 deg to 15.3 deg in the CI run, which counted no catch
-because the fault named the item stability_rail/schematic; it now names stability_rail,
-the item that the run reported, and no whole run has judged it since. `make crossings`
+turns stability_rail from 55.1 deg to 15.3 deg, and the CI run on 6aa1c9c counts the
+catch. `make crossings`
 (doc/crossings.md) finds pl_rail working at the four crossings with rail_vl_rec missed
 as at the corners, pl_amp without an operating point at ss_fastpass, and the first-cut
 ring losing points at each crossing.
