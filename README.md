@@ -60,10 +60,10 @@ faults caught. It took 28.4 minutes of wall time on 8 cores and 3.39 CPU-hours i
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| channel_tt, inl, pd_node, power | 2 %, 50 mV, 60 uW | not measured: some points' operating points fail | transfer | pending (channel start) |
+| channel_tt, inl, pd_node, power | 2 %, 50 mV, 60 uW | inl fails at ss_cold, ss_hot and ff_hot; channel_tt, pd_node and power not measured: some points' operating points fail | transfer; for inl, the whole channel powered up from zero with uic (issue 13's runs, outside CI) | pending (channel start, ring rebuild) |
 | supply_dc | <= 1 % | 0.0033 % at ff_hot; no value at the other corners | supply | pending |
 | supply_ripple | <= 1 % | 0.0062 % at tt, 0.0036 % at ss_hot | ripple | pending at three corners |
-| startup | <= 200 us | 120 us tt, 144 ss_hot, 100 ff_cold, 78 ff_hot; no op at ss_cold | startup | pending at ss_cold |
+| startup (200 nA and 2 uA) | <= 200 us | 120 us tt, 144 ss_hot, 100 ff_cold, 78 ff_hot; fails at ss_cold | startup; at ss_cold, the whole channel powered up from zero with uic (issue 13's runs, outside CI) | pending at ss_cold |
 | gain_spread | <= 1.5 % | 0.65 % over 40 of 40 seeds at tt | gain | met |
 | stability_rail | >= 45 deg | 55.1..78.5 deg | rail_loop | met |
 | stability_amp | >= 45 deg | 53.7 tt, 58.7 ss_hot, 55.7 ff_hot; no op at ss_cold, ff_cold | amp_loop | pending |
@@ -89,14 +89,15 @@ point at some currents and corners, and lumen refuses every such run, so the cha
 rows have no value there (doc/failures/channel-op-start.md). The first cut, with which
 channel_tt was met at tt, had the same fault at ff_cold only. A start from one whole,
 consistent state with uic was tried and did not settle the high-current points within
-their limits. Three rebuilds of pl_ring completed no ring bench, so the first-cut ring
-stays (doc/failures/ring-rebuild-not-adopted.md). The planted circuit fault
-(tests/faults/rail_gate_cap_slip.patch, pl_rail's gate capacitor at a tenth of its side)
-turns stability_rail from 55.1 deg to 15.3 deg, and the CI run on 6aa1c9c counts the
-catch. `make crossings`
-(doc/crossings.md) finds pl_rail working at the four crossings with rail_vl_rec missed
-as at the corners, pl_amp without an operating point at ss_fastpass, and the first-cut
-ring losing points at each crossing.
+their limits. A transfer of the whole channel powered up from zero with uic (issue 13's
+runs, outside CI) misses inl at ss_cold, ss_hot and ff_hot, and start-up at ss_cold
+takes longer than 200 us. Three rebuilds of pl_ring completed no ring bench, so the
+first-cut ring stays (doc/failures/ring-rebuild-not-adopted.md). The planted circuit
+fault (tests/faults/rail_gate_cap_slip.patch, pl_rail's gate capacitor at a tenth of its
+side) turns stability_rail from 55.1 deg to 15.3 deg, and the CI run on 6aa1c9c counts
+the catch. `make crossings` (doc/crossings.md) finds pl_rail working at the four
+crossings with rail_vl_rec missed as at the corners, pl_amp without an operating point
+at ss_fastpass, and the first-cut ring losing points at each crossing.
 
 ## Two commands for a new machine
 
